@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Figures of the converting benches, from the waveforms that their decks write."""
+
+import argparse
+import math
+import os
+import sys
+
+VREFP = 0.80
+VREFN = 0.25
+LSB = (VREFP - VREFN) / 1024
+CF = 9e-12
+CODE_MAX = 1023
+
+# ticks from the sample instant (tick 0) to the tick whose edge puts out the code
+CODE_TICK = 11
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns.get(names[0])
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not rise")
+    return columns
+
+
+def column(waveforms, name):
+    for key in (name, f"v({name})"):
+        if key in waveforms:
+            return waveforms[key]
+    raise MeasureError(f"no column {name}")
+
+
+def rising_edges(time, values, threshold):
+    """Times at which values cross threshold upwards, interpolated."""
+    edges = []
+    for k in range(1, len(values)):
+        if values[k - 1] < threshold <= values[k]:
+            fraction = (threshold - values[k - 1]) / (values[k] - values[k - 1])
+            edges.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
+    return edges
+
+
+def falling_edges(time, values, threshold):
+    return rising_edges(time, [-value for value in values], -threshold)
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    fraction = (when - time[low]) / (time[high] - time[low])
+    return values[low] + fraction * (values[high] - values[low])
+
+
+def decode_codes(waveforms, bits=10):
+    """Codes taken in the middle of each valid pulse, and the sample instant of each.
+
+    The sample instant is the rising clk edge CODE_TICK edges before the one
+    that raised valid.
+    """
+    time = column(waveforms, "time")
+    supply = column(waveforms, "vddd")
+    threshold = 0.5 * max(supply)
+    if threshold <= 0:
+        raise MeasureError("the logic supply is not up")
+    valid = column(waveforms, "valid")
+    starts = rising_edges(time, valid, threshold)
+    ends = falling_edges(time, valid, threshold)
+    clock_edges = rising_edges(time, column(waveforms, "clk"), threshold)
+    code_bits = [column(waveforms, f"code{bit}") for bit in range(bits)]
+
+    results = []
+    for start in starts:
+        end = next((edge for edge in ends if edge > start), None)
+        if end is None:
+            raise MeasureError(f"valid rises at {start:.4g} s and never falls")
+        middle = 0.5 * (start + end)
+        code = 0
+        for bit, values in enumerate(code_bits):
+            if value_at(time, values, middle) > threshold:
+                code |= 1 << bit
+        earlier = [edge for edge in clock_edges if edge <= start]
+        if len(earlier) < CODE_TICK + 1:
+            raise MeasureError(f"no sample instant before the code at {start:.4g} s")
+        results.append((earlier[-1 - CODE_TICK], code))
+    if not results:
+        raise MeasureError("valid never rises")
+    return results
+
+
+def channel_figures(waveforms, charges_pc):
+    decoded = decode_codes(waveforms)
+    if len(decoded) != len(charges_pc):
+        raise MeasureError(f"{len(decoded)} valid codes for {len(charges_pc)} charges")
+    time = column(waveforms, "time")
+    output = column(waveforms, "out")
+    codes = [code for _, code in decoded]
+    sampled = [value_at(time, output, when) for when, _ in decoded]
+
+    figures = {}
+    for index, (charge, code, volts) in enumerate(zip(charges_pc, codes, sampled), start=1):
+        figures[f"code_{index}"] = code
+        figures[f"sample_{index}_v"] = volts
+
+    zero = [k for k, charge in enumerate(charges_pc) if charge == 0]
+    full = [k for k, charge in enumerate(charges_pc) if charge == 4]
+    if not zero or not full:
+        raise MeasureError("the sequence needs a 0 pC and a 4 pC pulse")
+    nominal = 1024 / (CF * (VREFP - VREFN)) * 1e-12
+    slope = (codes[full[0]] - codes[zero[0]]) / 4
+    figures["codes_per_pc"] = slope
+    figures["gain_error_pct"] = (slope / nominal - 1) * 100
+
+    # order: codes rise with charge, overload clips at full scale
+    order_errors = 0
+    ranked = sorted(set(charges_pc))
+    for lower, higher in zip(ranked, ranked[1:]):
+        low_codes = [c for c, q in zip(codes, charges_pc) if q == lower]
+        high_codes = [c for c, q in zip(codes, charges_pc) if q == higher]
+        if max(low_codes) >= min(high_codes) and min(high_codes) != CODE_MAX:
+            order_errors += 1
+    for code, charge in zip(codes, charges_pc):
+        if charge > 4 and code != CODE_MAX:
+            order_errors += 1
+    figures["order_errors"] = order_errors
+
+    # memory: zero-charge samples after the largest and the full-scale pulse
+    after_full = [k for k in zero if k > 0 and charges_pc[k - 1] == 4]
+    after_over = [k for k in zero if k > 0 and charges_pc[k - 1] > 4]
+    if after_full and after_over:
+        difference = sampled[after_over[0]] - sampled[after_full[0]]
+        figures["memory_lsb"] = abs(difference) / LSB
+    return figures
+
+
+def inject_figures(waveforms, vtest_levels, cinj_over_cf):
+    decoded = decode_codes(waveforms)
+    if len(decoded) != len(vtest_levels):
+        raise MeasureError(f"{len(decoded)} valid codes for {len(vtest_levels)} test levels")
+    time = column(waveforms, "time")
+    output = column(waveforms, "out")
+    codes = [code for _, code in decoded]
+    figures = {}
+    for index, (level, (when, code)) in enumerate(zip(vtest_levels, decoded), start=1):
+        figures[f"code_{index}"] = code
+        figures[f"sample_{index}_v"] = value_at(time, output, when)
+    zero = vtest_levels.index(0.0)
+    half = max(range(len(vtest_levels)), key=lambda k: vtest_levels[k])
+    ideal = cinj_over_cf * vtest_levels[half] / LSB
+    figures["ideal_lsb"] = ideal
+    figures["error_lsb"] = codes[half] - codes[zero] - ideal
+    return figures
+
+
+def adc_figures(waveforms, inputs_v):
+    decoded = decode_codes(waveforms)
+    if len(decoded) != len(inputs_v):
+        raise MeasureError(f"{len(decoded)} valid codes for {len(inputs_v)} inputs")
+    figures = {}
+    errors = 0
+    for index, (level, (_, code)) in enumerate(zip(inputs_v, decoded), start=1):
+        expected = min(CODE_MAX, max(0, math.floor((level - VREFN) / LSB)))
+        figures[f"code_{index}"] = code
+        figures[f"expected_{index}"] = expected
+        if code != expected:
+            errors += 1
+    figures["code_errors"] = errors
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def numbers(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["channel", "inject", "adc"])
+    parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--charges", type=numbers, help="pC of each pulse, in order")
+    parser.add_argument("--vtest", type=numbers, help="vtest of each test cycle, in order")
+    parser.add_argument("--ratio", type=float, help="drawn Cinj / CF")
+    parser.add_argument("--inputs", type=numbers, help="input volts of each conversion")
+    args = parser.parse_args(argv)
+
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
+    try:
+        waveforms = read_waveforms(path)
+        if args.bench == "channel":
+            if not args.charges:
+                raise MeasureError("--charges is needed")
+            figures = channel_figures(waveforms, args.charges)
+        elif args.bench == "inject":
+            if not args.vtest or args.ratio is None:
+                raise MeasureError("--vtest and --ratio are needed")
+            figures = inject_figures(waveforms, args.vtest, args.ratio)
+        else:
+            if not args.inputs:
+                raise MeasureError("--inputs is needed")
+            figures = adc_figures(waveforms, args.inputs)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
