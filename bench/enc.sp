@@ -92,86 +92,44 @@ alter @ipad[acmag] = 0
 noise v(frozen_w) ipad dec 20 1e3 1e10 1
 let total = onoise_total
 set reset_e = "$&total"
+
+* main devices: channel, induced gate and flicker noise
 let sq = 0
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set input_device_r = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_{$c}
+  let sq = sq + part^2
+end
 set folding_source_r = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set load_source_r = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set input_cascode_r = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_flicker
-let sq = sq + part^2
-set pmos_cascode_r = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set nmos_cascode_r = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set reset_switch_r = "$&sq"
 let sq = 0
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set dac_top_switch_r = "$&sq"
 let sq = 0
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set sample_gate_nmos_r = "$&sq"
-let sq = 0
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_flicker
-let sq = sq + part^2
-set sample_gate_pmos_r = "$&sq"
+foreach c idid igig flicker
+  let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
+set sample_gate_r = "$&sq"
 
 * amplification: plate at vpre, output at the start level
 alter vctl_rst dc = 0
@@ -181,105 +139,60 @@ alter vshift dc = $&vs
 noise v(sampled_w) ipad dec 20 1e3 1e10 1
 let total = onoise_total
 set amp_e = "$&total"
+
+* main devices
 let sq = 0
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set input_device_a = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_{$c}
+  let sq = sq + part^2
+end
 set folding_source_a = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set load_source_a = "$&sq"
 let sq = 0
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xm1c.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set input_cascode_a = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcf.nsg13_lv_pmos_flicker
-let sq = sq + part^2
-set pmos_cascode_a = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmcl.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set nmos_cascode_a = "$&sq"
-let sq = 0
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set reset_switch_a = "$&sq"
 let sq = 0
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_flicker
-let sq = sq + part^2
+foreach c idid igig flicker
+  let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
 set dac_top_switch_a = "$&sq"
 let sq = 0
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_flicker
-let sq = sq + part^2
-set sample_gate_nmos_a = "$&sq"
-let sq = 0
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_idid
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_igig
-let sq = sq + part^2
-let part = onoise_total_n.xsample.xmp.nsg13_lv_pmos_flicker
-let sq = sq + part^2
-set sample_gate_pmos_a = "$&sq"
+foreach c idid igig flicker
+  let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_{$c}
+  let sq = sq + part^2
+end
+set sample_gate_a = "$&sq"
 
+* total
 let enc_reset_e = $reset_e
 let enc_amp_e = $amp_e
 let enc_switch_slow_e = $cfpf * 1e-12 / 1.602177e-19 * sqrt(boltz * ($temp + 273.15) * $rsw / 150n)
 let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2)
 print enc_e enc_reset_e enc_switch_slow_e enc_amp_e
 
-* main devices over both phases: channel, induced gate and flicker noise
+* main devices over both phases
 let enc_input_device_e = sqrt($input_device_r + $input_device_a)
 let enc_folding_source_e = sqrt($folding_source_r + $folding_source_a)
 let enc_load_source_e = sqrt($load_source_r + $load_source_a)
-let enc_input_cascode_e = sqrt($input_cascode_r + $input_cascode_a)
-let enc_pmos_cascode_e = sqrt($pmos_cascode_r + $pmos_cascode_a)
-let enc_nmos_cascode_e = sqrt($nmos_cascode_r + $nmos_cascode_a)
 let enc_reset_switch_e = sqrt($reset_switch_r + $reset_switch_a)
 let enc_dac_top_switch_e = sqrt($dac_top_switch_r + $dac_top_switch_a)
-let enc_sample_gate_nmos_e = sqrt($sample_gate_nmos_r + $sample_gate_nmos_a)
-let enc_sample_gate_pmos_e = sqrt($sample_gate_pmos_r + $sample_gate_pmos_a)
-print enc_input_device_e enc_folding_source_e enc_load_source_e enc_input_cascode_e enc_pmos_cascode_e
-print enc_nmos_cascode_e enc_reset_switch_e enc_dac_top_switch_e enc_sample_gate_nmos_e enc_sample_gate_pmos_e
+let enc_sample_gate_e = sqrt($sample_gate_r + $sample_gate_a)
+print enc_input_device_e enc_folding_source_e enc_load_source_e enc_reset_switch_e enc_dac_top_switch_e enc_sample_gate_e
+rusage time
 .endc
 .end

@@ -59,5 +59,6 @@ alter Iprobe dc = 10u
 dc Vsrc 0.267 0.77 0.005
 let ron = (v(a) - v(xdac.b9)) / 10u
 meas dc ron_max_ohm max ron
+rusage time
 .endc
 .end

@@ -61,5 +61,6 @@ meas tran v150_zero find v(out) at=174n
 meas tran vfinal_zero find v(out) at=624n
 let error_zero_lsb = abs(v150_zero - vfinal_zero) / (0.55 / 1024)
 print error_zero_lsb
+rusage time
 .endc
 .end

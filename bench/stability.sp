@@ -13,13 +13,15 @@ rvcm vcm_s vcm 10
 vvpre vpre 0 0.4
 vvtest vtest 0 0
 
-* controls: reset closed, injector plate at vss, gate and DAC tracking
-vrst rst_s 0 {vddd}
+* controls: reset closed, injector plate at vss, gate and DAC tracking as in ticks 12 to 15
+vctl_rst rst_s 0 {vddd}
 rrst rst_s rst 100
-vtrk trk_s 0 {vddd}
+vctl_trk trk_s 0 {vddd}
 rtrk trk_s trk 100
-vpre pre 0 0
-vtst tst 0 0
+vctl_pre pre_s 0 0
+rpre pre_s pre 100
+vctl_tst tst_s 0 0
+rtst tst_s tst 100
 vlow low 0 0
 vhigh high 0 {vddd}
 
@@ -46,7 +48,9 @@ set num_threads=1
 op
 let vbase_v = v(in)
 print vbase_v
+let vddd_v = v(vddd)
 set vbase = "$&vbase_v"
+set vdddv = "$&vddd_v"
 
 * reset
 alter @itin[acmag] = 1
@@ -71,8 +75,9 @@ let pm_reset_deg = 180 + ph_reset
 print pm_reset_deg
 set pmreset = "$&pm_reset_deg"
 
-* amplification, at the start level and near the top of a 4 pC pulse
-alter vrst dc = 0
+* amplification, plate at vpre, at the start level and near the top of a 4 pC pulse
+alter vctl_rst dc = 0
+alter vctl_pre dc = $vdddv
 set pmamp = 180
 foreach level 0.2671875 0.72
   let vs = $vbase - $level
@@ -108,5 +113,6 @@ if pm_amp_deg < pm_deg
 end
 print pm_deg
 
+rusage time
 .endc
 .end

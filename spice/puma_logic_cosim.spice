@@ -5,9 +5,15 @@
 
 * A single threshold (in_low = in_high) keeps clk from passing through x,
 * which Verilog would take as a second rising edge.
-ain [%vd(clk vss) %vd(rst_n vss) %vd(sync vss) %vd(test vss) %vd(cmp vss)]
-+ [dclk drst_n dsync dtest dcmp] logic_in
+ain [%vd(clk vss) %vd(rst_n vss) %vd(sync vss) %vd(test vss)] [dclk drst_n dsync dtest] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+
+* The kit cells' worst timing at ss, 1.08 V, 85 C goes into the bridges at every
+* corner: cmp arrives 0.5 ns late (the register's setup) and every output
+* leaves 0.45 ns after its clock edge, so the comparator loop has no more time
+* here than in silicon.
+acmp [%vd(cmp vss)] [dcmp] logic_cmp_in
+.model logic_cmp_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=500p fall_delay=500p
 
 * The controls that are high in reset leave Icarus inverted and are inverted
 * back here, because d_cosim holds its outputs at 0 through an operating point.
@@ -18,7 +24,7 @@ alogic [dclk drst_n dsync dtest dcmp]
 + [~dcsa_rst dinj_pre dinj_test ~ddac_trk ~ddac_top ddac_park dcmp_strobe
 + dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
 + dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid] logic_core
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/puma_logic.vvp"] delay=10p
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/puma_logic.vvp"] delay=450p
 
 aout [dcsa_rst dinj_pre dinj_test ddac_trk ddac_top ddac_park dcmp_strobe
 + dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
