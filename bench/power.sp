@@ -16,26 +16,29 @@ ipad in 0 pwl(0 0 {tp0} 0 {tp0+1n} 0.2m {tp0+10n} 0.2m {tp0+11n} 0)
 xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd 0 puma_channel
 
-* mean power of every supply and reference pin over cycle 0
-.param tfrom={t0} tto={t0+cycle}
-.meas tran p_vdda avg par('-v(vdda)*i(vsupply_a)') from={tfrom} to={tto}
-.meas tran p_vddd avg par('-v(vddd)*i(vsupply_d)') from={tfrom} to={tto}
-.meas tran p_vrefp avg par('-v(vrefp_source)*i(vvrefp)') from={tfrom} to={tto}
-.meas tran p_vrefn avg par('-v(vrefn_source)*i(vvrefn)') from={tfrom} to={tto}
-.meas tran p_vcm avg par('-v(vcm_source)*i(vvcm)') from={tfrom} to={tto}
-.meas tran p_vpre avg par('-v(vpre_source)*i(vvpre)') from={tfrom} to={tto}
-.meas tran p_vtest avg par('-v(vtest_source)*i(vvtest)') from={tfrom} to={tto}
-.meas tran p_ibias avg par('v(ibias)*10u') from={tfrom} to={tto}
-.meas tran power_mw param='1e3*(p_vdda+p_vddd+p_vrefp+p_vrefn+p_vcm+p_vpre+p_vtest+p_ibias)'
-.meas tran analog_mw param='1e3*p_vdda'
-.meas tran logic_mw param='1e3*p_vddd'
+.save v(in) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vpre_source) v(vtest_source) v(ibias)
++ i(vsupply_a) i(vsupply_d) i(vvrefp) i(vvrefn) i(vvcm) i(vvpre) i(vvtest)
 
+* mean power of every supply and reference pin over cycle 0, from tick 0 (11.625 ns) for 308 ns
 .control
 stop when time > 1n
 tran 0.1n 325n
 .endc
 .include bench/trim.inc
 .control
+let pin_vdda = -v(vdda) * i(vsupply_a)
+let pin_vddd = -v(vddd) * i(vsupply_d)
+let pin_refs = -v(vrefp_source) * i(vvrefp) - v(vrefn_source) * i(vvrefn) - v(vcm_source) * i(vvcm)
+let pin_levels = -v(vpre_source) * i(vvpre) - v(vtest_source) * i(vvtest) + v(ibias) * 10u
+meas tran p_vdda avg pin_vdda from=11.625n to=319.625n
+meas tran p_vddd avg pin_vddd from=11.625n to=319.625n
+meas tran p_refs avg pin_refs from=11.625n to=319.625n
+meas tran p_levels avg pin_levels from=11.625n to=319.625n
+let power_mw = 1e3 * (p_vdda + p_vddd + p_refs + p_levels)
+let analog_mw = 1e3 * p_vdda
+let logic_mw = 1e3 * p_vddd
+let references_mw = 1e3 * (p_refs + p_levels)
+print power_mw analog_mw logic_mw references_mw
 rusage time
 .endc
 .end

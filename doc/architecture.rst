@@ -88,3 +88,66 @@ tick 16 falling     inj_pre rises (the plate steps to vpre)
 ==================  ==========================================================
 
 The detector pulse arrives 4 ns after tick 16 and is sampled 150 ns later.
+
+A sync taken in tick 31 leaves the cycle and valid alone, because the next tick
+is 0 anyway. A sync taken in ticks 1 to 10 restarts the conversion of the held
+sample. Any other sync, and the release of rst_n, clears valid for the next
+code. rst_n has no synchroniser, so that the first rising edge after its
+release is tick 0, and it must be released clear of the rising clk edge.
+
+Blocks as built
+---------------
+
+CSA
+  The input device is 300/0.13 um with a cascode of its own, and both output
+  cascodes are gain-boosted, because a plain folded cascode gives only 45 to
+  58 dB at 1.08 V. The open-loop gain stays above 70 dB from 0.21 to 0.83 V at
+  typical and from 0.19 to 0.71 V at slow_cold. The reset path is a 60/0.3 um
+  NMOS switch in series with an rppd resistor, 1.7 to 2.1 kOhm over the
+  corners, which keeps the reset loop's phase margin above 60 degrees. Every
+  bias node is RC-filtered with rhigh and cap_cmim to keep the mirrors' noise
+  out. The baseline runs from 0.35 V (fast_hot) to 0.51 V (slow_cold).
+
+Injector
+  Transmission gates connect the plate to vpre and vtest (under 500 ohm from
+  0 to 1 V at slow_cold) and an NMOS to vss. NOR gating with RC delays gives a
+  break-before-make gap of 1.7 ns at fast_hot and about 5 ns at slow_cold.
+
+Sampling gate
+  A 125/0.35 um NMOS and a 250/0.15 um PMOS, with the MSB bus switch under
+  170 ohm over the swing at slow_cold. The gate opens at once when trk falls
+  and closes about 3 ns after trk rises, once the DAC's park switch has let go
+  of the bus.
+
+DAC
+  Every one of the 1024 units is its own 2 by 2 um cap_cmim, so each draws its
+  own mismatch, and the array is built in pairs without m. The bit switches
+  are scaled by weight (MSB: 192 um PMOS to vrefp, 48 um NMOS to vrefn). Each
+  side turns off at once and on after a long-channel delay, which gives at
+  least 1.1 ns of break-before-make at fast_hot. The references pass an rsil
+  damping resistor of about 1.6 ohm and 2.4 pF of MIM decoupling inside the
+  block. A trial settles to within 0.03 LSB at the strobe at slow_cold.
+
+Comparator
+  A StrongARM with 128/0.26 um inputs and 2 pF integration capacitors, a
+  reset tail, and a capacitor from the strobe that cancels most of the
+  kickback onto the floating top plate. It resolves 0.25 LSB in 2.9 ns at
+  slow_cold.
+
+Logic
+  160 kit cells (37 flip-flops). At ss, 1.08 V and 85 C the cells put out
+  their controls at most 0.45 ns after a clock edge and need cmp 0.5 ns before
+  the rising edge. The comparator is strobed about 4.9 ns into a tick and may
+  take 3 ns, which leaves about 1.2 ns. The d_cosim benches carry these worst
+  delays at every corner.
+
+Figures moved from the plan
+---------------------------
+
+=====================  ============  ==========  ======================================
+Figure                 Plan          Now         Reason
+=====================  ============  ==========  ======================================
+CSA and bias power     1.66 mW       1.89 mW     gain boosters and filtered references
+Comparator power       0.10 mW       0.34 mW     noise needs the 2 pF integration caps
+Comparator noise       30 uV         31-50 uV    estimate, see the pending list
+=====================  ============  ==========  ======================================

@@ -4,6 +4,54 @@ Design failures
 Each failed attempt at a limit, with its cause and the fix that followed.
 Figures name the bench and corner that gave them.
 
+CSA
+---
+
+Open-loop gain at 1.08 V
+  A plain folded cascode gave 45 to 58 dB at 1.08 V (target 70 dB over the
+  output range), because the NMOS intrinsic gain is about 20 at low Vds and the
+  folding source ran in triode. Both cascodes are now gain-boosted and the input
+  device has a cascode of its own.
+
+Top booster tail in triode
+  A PMOS-pair booster after NMOS followers lost its tail current at slow_cold,
+  where the pair needed 0.65 to 0.73 V of Vsg. An NMOS pair at the fold-node
+  level with a follower down to the cascode gate replaced it.
+
+ENC of 10,000 to 12,700 e at typical
+  Booster and reference noise reached the output through the folding source's
+  output conductance, and a 544 kOhm, 2 pF gate filter added noise of its own
+  (limit 4000 e). The references are now filtered with rhigh of about 2 MOhm
+  and 2 to 5 pF, the level-shift resistor is gone, and the folding source
+  stays in saturation. The enc bench gives 3170 to 3830 e over the corners.
+
+Reset phase margin at fast_hot
+  A slow booster pole-zero doublet at 35 to 60 MHz left 51 to 55 degrees in
+  reset at fast_hot (limit 60). The faster NMOS-pair booster gives 64 degrees.
+
+Reset switch too slow
+  A 20/0.13 um reset switch made a 2.7 kOhm path at slow_cold, a 27 ns time
+  constant with CF. A 60/0.3 um switch in series with a 13.6 um rppd brings it
+  to 21 ns at most.
+
+Dummy switch on the input
+  A dummy switch against the reset switch's charge injection leaked through
+  its gate into the input and drifted the output by 0.37 mV at fast_hot
+  (settle 0.69 LSB, limit 0.5). It was removed.
+
+Overload recovery
+  After 6 pC the reset first drives about 0.4 mA into the input, more than the
+  output branch can slew, and the output is still ringing at tick 16. A memory
+  test (0 pC after 6 pC against 0 pC after 4 pC) gave 0.12 LSB at slow_cold,
+  0.45 LSB at slow_hot and 1.4 to 1.7 LSB at fast_hot (limit 0.5). A slow
+  switch turn-on and a clamp on the fold node did not help and were removed,
+  and a lower reset resistance helped slow_hot but made fast_hot worse.
+
+ENC bench probing the bus
+  A first enc bench took the DAC charge at the bus and counted about 3200 e of
+  bus-switch noise at slow_hot that the sampled charge never sees. It now
+  probes the charge on the bottom plates.
+
 Sampling gate and DAC
 ---------------------
 
