@@ -19,8 +19,8 @@ rinput input_source out 100
 cload out 0 16p
 
 xsample out bus dac_trk vddd 0 puma_sample
-xdac bus top ref vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
-xcomparator ref top cmp_strobe cmp vdda vddd 0 puma_comparator
+xdac bus top vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
+xcomparator vcm top cmp_strobe cmp vdda vddd 0 puma_comparator
 xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park cmp_strobe
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 + vddd 0 puma_logic

@@ -3,36 +3,33 @@ comparator: offset, decision time at 0.25 LSB and power
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* inp and inn are the reference plate and the DAC top plate: 6.5 pF each, held through
-* 10 Mohm, so that the comparator's kickback stays on them as it does in the channel
-Vref1 r1 0 0.55
-Rref1 r1 inp1 10meg
-Xplate1r inp1 0 cap_cmim w=65.63u l=65.63u
-Vref2 r2 0 0.55
-Rref2 r2 inp2 10meg
-Xplate2r inp2 0 cap_cmim w=65.63u l=65.63u
+* inp is vcm through its source impedance
+Vcm vcmx 0 0.55
+Rcm vcmx inp 10
 
+* inn is the DAC top plate: 6.5 pF to the array's bottom plates, held through 10 Mohm,
+* so that the comparator's kickback stays on it as it does in the channel
 Vbleed1 b1 0 0.55
 Rbleed1 b1 inn1 10meg
 Vplate1 plate1 0 0.55
-Xarray1 inn1 plate1 cap_cmim w=65.63u l=65.63u
+Xarray1 inn1 plate1 cap_cmim w=65u l=65u
 
 * offset search: the second of two strobes at the same input is read, strobes one tick apart
 Vstrobe1 strobe1x 0 pulse(0 {vddd} 2n 0.1n 0.1n 4.7n 9.625n)
 Rstrobe1 strobe1x strobe1 100
-Xcmp1 inp1 inn1 strobe1 q1 vdd vddd 0 puma_comparator
+Xcmp1 inp inn1 strobe1 q1 vdd vddd 0 puma_comparator
 Xload1 q1l q1 vddd 0 sg13g2_inv_1
 
 * decision time: a clear decision, then one 0.25 LSB from the trip point a tick later
 Vbleed2 b2 0 0.55
 Rbleed2 b2 inn2 10meg
 Vstep plate2 0 pwl(0 0 1n 0 1.1n 20m 7n 20m 7.1n 0)
-Xarray2 inn2 plate2 cap_cmim w=65.63u l=65.63u
+Xarray2 inn2 plate2 cap_cmim w=65u l=65u
 Vstrobe2 strobe2x 0 pulse(0 {vddd} 2n 0.1n 0.1n 4.7n 9.625n)
 Rstrobe2 strobe2x strobe2 100
 Vdd2 vdd2 0 {vdd}
 Vddd2 vddd2 0 {vddd}
-Xcmp2 inp2 inn2 strobe2 q2 vdd2 vddd2 0 puma_comparator
+Xcmp2 inp inn2 strobe2 q2 vdd2 vddd2 0 puma_comparator
 Xload2 q2l q2 vddd2 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
@@ -93,5 +90,6 @@ meas tran supply find v(vdd2) at=11n
 let energy_pj = -(ia + id) * supply * 9.625e-9 * 1e12
 let power_uw = energy_pj * 52e6 * 1e-6
 print energy_pj power_uw
+rusage time
 .endc
 .end

@@ -119,19 +119,24 @@ def decode_codes(waveforms, bits=10):
     return results
 
 
-def channel_figures(waveforms, charges_pc):
+def sampled_codes(waveforms, count, what):
+    """Codes and the CSA output at their sample instants, with their figures."""
     decoded = decode_codes(waveforms)
-    if len(decoded) != len(charges_pc):
-        raise MeasureError(f"{len(decoded)} valid codes for {len(charges_pc)} charges")
+    if len(decoded) != count:
+        raise MeasureError(f"{len(decoded)} valid codes for {count} {what}")
     time = column(waveforms, "time")
     output = column(waveforms, "out")
     codes = [code for _, code in decoded]
     sampled = [value_at(time, output, when) for when, _ in decoded]
-
     figures = {}
-    for index, (charge, code, volts) in enumerate(zip(charges_pc, codes, sampled), start=1):
+    for index, (code, volts) in enumerate(zip(codes, sampled), start=1):
         figures[f"code_{index}"] = code
         figures[f"sample_{index}_v"] = volts
+    return codes, sampled, figures
+
+
+def channel_figures(waveforms, charges_pc):
+    codes, sampled, figures = sampled_codes(waveforms, len(charges_pc), "charges")
 
     zero = [k for k, charge in enumerate(charges_pc) if charge == 0]
     full = [k for k, charge in enumerate(charges_pc) if charge == 4]
@@ -165,16 +170,7 @@ def channel_figures(waveforms, charges_pc):
 
 
 def inject_figures(waveforms, vtest_levels, cinj_over_cf):
-    decoded = decode_codes(waveforms)
-    if len(decoded) != len(vtest_levels):
-        raise MeasureError(f"{len(decoded)} valid codes for {len(vtest_levels)} test levels")
-    time = column(waveforms, "time")
-    output = column(waveforms, "out")
-    codes = [code for _, code in decoded]
-    figures = {}
-    for index, (level, (when, code)) in enumerate(zip(vtest_levels, decoded), start=1):
-        figures[f"code_{index}"] = code
-        figures[f"sample_{index}_v"] = value_at(time, output, when)
+    codes, _, figures = sampled_codes(waveforms, len(vtest_levels), "test levels")
     zero = vtest_levels.index(0.0)
     half = max(range(len(vtest_levels)), key=lambda k: vtest_levels[k])
     ideal = cinj_over_cf * vtest_levels[half] / LSB

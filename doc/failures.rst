@@ -47,6 +47,14 @@ Overload recovery
   switch turn-on and a clamp on the fold node did not help and were removed,
   and a lower reset resistance helped slow_hot but made fast_hot worse.
 
+Test injection with a slow reset driver
+  One inject run at typical gave -4.6 LSB (limit 3). It caught a trial of the
+  reset switch driver with a 0.3/6 um pull-up, whose gate had reached only
+  1.155 V by tick 16 in the second cycle against 1.201 V in the first, so the
+  charge left at reset release differed by about 9 fC between the zero and
+  the half-scale cycle. With the fast driver (2/0.13 um) the same bench gives
+  -1.6 LSB.
+
 ENC bench probing the bus
   A first enc bench took the DAC charge at the bus and counted about 3200 e of
   bus-switch noise at slow_hot that the sampled charge never sees. It now

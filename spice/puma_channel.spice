@@ -6,8 +6,8 @@
 xcsa in out ibias csa_rst vdda vddd vss puma_csa
 xinjector in vpre vtest inj_pre inj_test vddd vss puma_injector
 xsample out bus dac_trk vddd vss puma_sample
-xdac bus top ref vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss puma_dac
-xcomparator ref top cmp_strobe cmp vdda vddd vss puma_comparator
+xdac bus top vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss puma_dac
+xcomparator vcm top cmp_strobe cmp vdda vddd vss puma_comparator
 
 * logic, as d_cosim or as kit cells, whichever the deck includes
 xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park cmp_strobe

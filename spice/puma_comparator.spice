@@ -45,6 +45,11 @@ Xc12 x1 vss cap_cmim w=26u l=26u
 Xc21 x2 vss cap_cmim w=26u l=26u
 Xc22 x2 vss cap_cmim w=26u l=26u
 
+* kickback compensation
+* Forming the channels of M1 and M2 draws charge from both inputs. inp is held by its source but
+* inn is the floating top plate, so the same charge is put back on inn from the rising clk.
+Xck clk inn cap_cmim w=6.7u l=6.7u  ; nulls the kickback offset at typical
+
 * set-reset latch, which holds the decision while the core is in reset
 Xi1 outm set vddd vss puma_comparator_inv wn=0.5u wp=1u  ; equal loads on both outputs
 Xi2 outp rst vddd vss puma_comparator_inv wn=0.5u wp=1u  ; equal loads on both outputs

@@ -400,7 +400,7 @@ Cwgp gp vss 40.4f
 Cwgn gn vss 11.6f
 .ends puma_dac_bit9
 
-.subckt puma_dac bus top ref vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss
+.subckt puma_dac bus top vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss
 
 * reference damping and decoupling
 * The decoupling is kept small because the 10 ohm source recharges it after every trial, so a
@@ -462,24 +462,19 @@ XMk bus kn vrn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * top-plate switch
 * Its resistance is in series with the sampling network. At vcm = 0.55 V a pmos of the same size
 * would add less than a tenth of the nmos conductance, so the switch is an nmos alone.
-* The gate falls slowly, so that most of the channel charge drains to vcm and what is left
-* depends little on the bus behind the array.
-Xw1 topsw wb vddd vss puma_dac_inv wn=2u wp=4u  ; predriver
-Xw2 wb wn vddd vss puma_dac_inv wn=0.3u wp=20u  ; slow fall, Mt off about 2 ns after topsw; fast rise
+Xw1 topsw wb vddd vss puma_dac_inv wn=1u wp=2u  ; predriver
+Xw2 wb wn vddd vss puma_dac_inv wn=5u wp=10u  ; 0.9 pF of gate
 XMt top wn vcm vss sg13_lv_nmos w=170u l=0.35u ng=21 as=33.5p ad=33.5p ps=186u pd=186u  ; about 100 ohm at vcm, slow_cold
 
-* reference plate
-* ref copies the top plate for the comparator's other input: the array's capacitance and
-* wiring, and a switch on the same gate line. Injection, clock feedthrough and comparator
-* kickback then move both inputs alike.
-* Mr is 6 % narrower than Mt, because the top plate drains part of its feedthrough through the
-* bus switches and the gate, so it takes 6 % less charge than a grounded plate does.
-Xcr ref vss cap_cmim w=65.63u l=65.63u  ; 6.47 pF, the 1024 units of the array
-XMr ref wn vcm vss sg13_lv_nmos w=160.5u l=0.35u ng=20 as=31.6p ad=31.6p ps=175u pd=175u  ; Mt less 6 %
+* charge injection dummy
+* Mtd, with source and drain on the top plate, takes back the charge that Mt leaves there. At
+* 0.46 of Mt rather than half, the top plate moves by 0.3 to 0.6 mV except at fast_hot (2.7 mV).
+* It is driven from wn, so that it turns on only after Mt is off.
+Xw3 wn wd vddd vss puma_dac_inv wn=2u wp=4u  ; dummy driver, after Mt
+XMtd top wd top vss sg13_lv_nmos w=78.2u l=0.35u ng=10 as=16p ad=16p ps=90.1u pd=90.1u  ; 0.46 of Mt
 
 * wire loads
 Cwtop top vss 150f
-Cwref ref vss 150f
 Cwbus bus vss 200f
 Cwbd bd vss 3f
 Cwvrp vrp vss 100f
@@ -497,5 +492,6 @@ Cwbp bp vss 60f
 Cwkb kb vss 1f
 Cwkn kn vss 5f
 Cwwb wb vss 5f
-Cwwn wn vss 50f
+Cwwn wn vss 30f
+Cwwd wd vss 15f
 .ends puma_dac
