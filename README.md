@@ -37,7 +37,37 @@ Figures are on transistors (schematic with junction areas and estimated wire
 loads) unless the row says otherwise. The run that made every figure below is
 named under the table.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Corners | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|---|
+| enc | ENC, .noise estimate with reset-and-sample weighting | at most 4000 e | all four | 3831 e (fast_hot) | schematic | met |
+| enc_stretch | the same | at most 2500 e | all four | 3831 e (fast_hot) | schematic | missed (stretch) |
+| settle | CSA output 150 ns after 4 pC, against its final value | at most 0.5 LSB | all four | 0.042 LSB (fast_hot) | schematic | met |
+| inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -1.62 LSB (typical, fast_hot) | schematic | met |
+| inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -2.62 LSB (sample 10) | schematic | met |
+| power | channel power while converting | at most 2.5 mW | typical | 2.26 mW | schematic, logic as kit cells | met |
+| power_stretch | the same | at most 1.2 mW | typical | 2.26 mW | schematic | missed (stretch) |
+| channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.18 % | schematic, logic in d_cosim | met |
+| channel | the same | within 15 % | all four | 10.9 % (fast_hot) | schematic, logic in d_cosim | met |
+| stability | lower phase margin of the CSA loop | at least 60 deg | all four | 64.0 deg (fast_hot) | schematic | met |
+| sample_settle | DAC bottom plates one subcycle after a step | at most 0.5 LSB | all four | 0.127 LSB (slow_cold) | schematic | met |
+| channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.040 LSB (slow_hot) | schematic | met |
+| channel_order (own) | codes out of order, or 6 pC not at 1023 | 0 | all four | 0 | schematic | met |
+| adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 (every corner) | schematic | open |
+| dnl, inl, model_agreement | on the real-number model | | | | model | not built |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | logic bench and flow | | | | | not built |
+
+Every figure above comes from one run, `signoff run signoff/puma.toml` on
+2026-12-21 at commit cc573f5 (its spec/values.csv). The channel_order row was
+added after that run, and its figure, order_errors, was printed by the same
+run. At typical the channel gave codes 899, 73, 485, 1023 and 73 for 4, 0, 2,
+6 and 0 pC. The pedestal sits near code 73 rather than 32, because the trim
+from the reset operating point does not see the reset switch's charge at
+release (see signoff/pending).
+
+That run took 21 minutes on 8 cores and 141 CPU-minutes of analysis in all,
+the fault's reruns included (tools/cpu_time.py on its logs). The longest
+whole-channel transient, channel, took 344 s on one core, and power with the
+logic as kit cells 381 s.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.
