@@ -60,7 +60,12 @@ Every figure above comes from one run, `signoff run signoff/puma.toml` on
 2026-12-21 at commit cc573f5 (its spec/values.csv). The channel_order row was
 added after that run, and its figure, order_errors, was printed by the same
 run. At typical the channel gave codes 899, 73, 485, 1023 and 73 for 4, 0, 2,
-6 and 0 pC. The pedestal sits near code 73 rather than 32, because the trim
+6 and 0 pC, plotted below by tools/plot_channel.py from the same run's
+waveforms.
+
+![CSA output and codes at typical](doc/channel_typical.png)
+
+The pedestal sits near code 73 rather than 32, because the trim
 from the reset operating point does not see the reset switch's charge at
 release (see signoff/pending).
 
