@@ -99,7 +99,7 @@ the run named in the README, or the pending row that keeps the item open.
        the reconnect charge at tick 12 depends on the previous pulse.
      - high
      - The top plate closes to vcm at tick 11 while the plates sit at vrefn.
-     - channel_memory at every corner. Met: channel_memory 0.005 to 0.040 LSB.
+     - channel_memory at every corner. Met: channel_memory 0.005 to 0.040 LSB. A channel run at fast_hot on a copy of the logic with the plan's parking (top plate closing at tick 12) gave 3.68 LSB against 0.017 LSB with the fix, so the case held.
    * - C4
      - A sync taken in tick 31 by an aligned system clears valid every cycle.
      - medium
