@@ -94,42 +94,17 @@ let total = onoise_total
 set reset_e = "$&total"
 
 * main devices: channel, induced gate and flicker noise
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
+set devices = ( xcsa.xm1.nsg13_lv_nmos xcsa.xmf.nsg13_lv_pmos xcsa.xml.nsg13_lv_nmos xcsa.xmr.nsg13_lv_nmos xdac.xmt.nsg13_lv_nmos xsample.xmn.nsg13_lv_nmos )
+set device_names = ( input_device folding_source load_source reset_switch dac_top_switch sample_gate )
+set reset_shares = ( )
+foreach device $devices
+  let sq = 0
+  foreach c idid igig flicker
+    let part = onoise_total_n.{$device}_{$c}
+    let sq = sq + part^2
+  end
+  set reset_shares = ( $reset_shares "$&sq" )
 end
-set input_device_r = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_{$c}
-  let sq = sq + part^2
-end
-set folding_source_r = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set load_source_r = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set reset_switch_r = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set dac_top_switch_r = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set sample_gate_r = "$&sq"
 
 * amplification: plate at vpre, output at the start level
 alter vctl_rst dc = 0
@@ -141,42 +116,15 @@ let total = onoise_total
 set amp_e = "$&total"
 
 * main devices
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xm1.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
+set amp_shares = ( )
+foreach device $devices
+  let sq = 0
+  foreach c idid igig flicker
+    let part = onoise_total_n.{$device}_{$c}
+    let sq = sq + part^2
+  end
+  set amp_shares = ( $amp_shares "$&sq" )
 end
-set input_device_a = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xmf.nsg13_lv_pmos_{$c}
-  let sq = sq + part^2
-end
-set folding_source_a = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xml.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set load_source_a = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xcsa.xmr.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set reset_switch_a = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xdac.xmt.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set dac_top_switch_a = "$&sq"
-let sq = 0
-foreach c idid igig flicker
-  let part = onoise_total_n.xsample.xmn.nsg13_lv_nmos_{$c}
-  let sq = sq + part^2
-end
-set sample_gate_a = "$&sq"
 
 * total
 let enc_reset_e = $reset_e
@@ -186,13 +134,13 @@ let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2)
 print enc_e enc_reset_e enc_switch_slow_e enc_amp_e
 
 * main devices over both phases
-let enc_input_device_e = sqrt($input_device_r + $input_device_a)
-let enc_folding_source_e = sqrt($folding_source_r + $folding_source_a)
-let enc_load_source_e = sqrt($load_source_r + $load_source_a)
-let enc_reset_switch_e = sqrt($reset_switch_r + $reset_switch_a)
-let enc_dac_top_switch_e = sqrt($dac_top_switch_r + $dac_top_switch_a)
-let enc_sample_gate_e = sqrt($sample_gate_r + $sample_gate_a)
-print enc_input_device_e enc_folding_source_e enc_load_source_e enc_reset_switch_e enc_dac_top_switch_e enc_sample_gate_e
+set k = 1
+foreach name $device_names
+  let enc_{$name}_e = sqrt($reset_shares[$k] + $amp_shares[$k])
+  print enc_{$name}_e
+  let next = $k + 1
+  set k = "$&next"
+end
 rusage time
 .endc
 .end

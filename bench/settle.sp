@@ -39,18 +39,14 @@ cpad in 0 40p
 ipad in 0 pulse(0 0.4m {tpulse} 0.5n 0.5n 9.5n 1)
 
 .option method=gear reltol=1e-4
+* 4 pC, then 0 pC; the final value is taken 600 ns after the pulse
 .control
 set num_threads=1
-
-* pedestal trim from the reset operating point
-op
-let vbase_v = v(in)
-let vpre_v = (vbase_v - 0.2671875) * 9 / 4
-print vbase_v vpre_v
-alter vvpre dc = vpre_v
-
-* 4 pC, then 0 pC; the final value is taken 600 ns after the pulse
+stop when time > 1n
 tran 0.1n 644n 0 0.5n
+.endc
+.include bench/trim.inc
+.control
 meas tran v150 find v(out) at=174n
 meas tran vfinal find v(out) at=624n
 let error_lsb = abs(v150 - vfinal) / (0.55 / 1024)
