@@ -8,11 +8,11 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build logic-cosim logic-netlist logic-test test deps demo clean
+.PHONY: all build logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
 
 all: build
 
-build: logic-cosim logic-netlist
+build: logic-cosim logic-netlist layout
 
 logic-cosim: $(BUILD)/puma_logic.vvp
 
@@ -33,6 +33,70 @@ $(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv $(RTL) | $(BUILD)
 logic-test: $(BUILD)/tb_puma_logic.vvp
 	vvp -n $<
 
+# drawn cells: Magic places the kit's generators, KLayout adds the resistor markers that Magic leaves out
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/puma_injector.gds build/layout/puma_csa_core.gds
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mark_resistors.py
+	mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	test -s $@ || { tail -5 $(@D)/$*.log; exit 1; }
+	klayout -zz -r layout/mark_resistors.py -rd gds=$@
+
+# enc with the CSA core's devices listed, on the schematic (outside CI)
+NOISE_DEVICES := xcsa.xcore.xm1.nsg13_lv_nmos xcsa.xcore.xmf.nsg13_lv_pmos xcsa.xcore.xml.nsg13_lv_nmos xcsa.xcore.xmr.nsg13_lv_nmos
+NOISE_NAMES := input_device folding_source load_source reset_switch
+CORNERS := typical slow_cold slow_hot fast_hot
+
+noise-table: build
+	mkdir -p build/noise_table
+	sed 's/^set devices = ( /set devices = ( $(NOISE_DEVICES) /; s/^set device_names = ( /set device_names = ( $(NOISE_NAMES) /' bench/enc.sp > build/noise_table/enc.sp
+	sed 's#^deck = "bench/enc.sp"#deck = "build/noise_table/enc.sp"#' signoff/puma.toml > build/noise_table/puma.toml
+	for corner in $(CORNERS); do \
+		signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner $$corner --out build/noise_table/$$corner | grep "^enc" ; \
+	done
+
+# each block's shortest bench at the crossings of bench/crossings.toml, and the
+# channel where 4 pC comes closest to full scale (outside CI)
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_caps fast_slow_caps
+CROSSING_BENCHES := stability settle sample comparator
+
+crossings: build
+	mkdir -p build/outside_crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --samples 0 --corner $$corner --out build/outside_crossings/$$bench-$$corner | grep "^$$bench\|^row" ; \
+	done; done
+	signoff sim bench/crossings.toml channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel | grep "^channel\|^row"
+
+# pedestal at the vpre of the typical trim, at other temperatures and corners (outside CI)
+DRIFT_RUNS := typical:temp=27 typical:temp=0 typical:temp=85 slow_cold slow_hot
+
+drift: build
+	mkdir -p build/outside_drift
+	signoff sim signoff/puma.toml channel --samples 0 --corner typical --out build/outside_drift/trim > build/outside_drift/trim.txt
+	grep "^channel" build/outside_drift/trim.txt
+	vpre=$$(grep -o "vpre_v=[0-9.e+-]*" build/outside_drift/trim.txt | cut -d= -f2); \
+	test -n "$$vpre" || { echo "no vpre_v from the typical trim"; exit 1; }; \
+	for run in $(DRIFT_RUNS); do \
+		corner=$${run%%:*}; at="--at vpre_fixed=$$vpre"; \
+		case $$run in *:*) at="$$at --at $${run#*:}";; esac; \
+		signoff sim bench/drift.toml drift --samples 0 --corner $$corner $$at --out build/outside_drift/$$(echo $$run | tr ':=' '--') | grep "^drift" ; \
+	done
+
+# adc with the references through a test chip's package, against the 10 ohm of the
+# reference buffer (outside CI)
+PACKAGE_CORNERS := slow_cold fast_hot
+
+package: build
+	mkdir -p build/outside_package
+	for corner in $(PACKAGE_CORNERS); do \
+		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
+		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --at ref_package=1 --out build/outside_package/package-$$corner | grep "^adc" ; \
+	done
+
 # tests of the project's own code: measurement, trim and the logic's testbench
 test: deps build
 	build/venv/bin/python -m pytest -q tests
@@ -41,7 +105,7 @@ test: deps build
 deps:
 	bash .ci/install
 
-# the channel converting 4, 0, 2, 6 and 0 pC at typical, with its plot
+# the channel converting 0 pC for the trim, then 4, 0, 2, 6 and 0 pC at typical, with its plot
 demo: deps build
 	signoff sim signoff/puma.toml channel --corner typical
 	build/venv/bin/python tools/plot_channel.py build/signoff/puma.sim.channel/spec/channel/typical/channel.dat build/channel_typical.png

@@ -30,7 +30,7 @@ xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park
 
 * six codes, at tick 11 of cycles 1 to 6
 .control
-tran 0.1n 1985n
+tran 0.1n 1985n 0 0.5n
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -9,8 +9,9 @@ rvtest vtest_source vtest 10
 vtestmode test_source 0 0
 rtestmode test_source test 50
 
-* detector: 40 pF pad, charge drawn out of the input in 10 ns, 4 ns after tick 16
-.param tp0={t0+16*tclk+4n} q1=4p q2=0 q3=2p q4=6p q5=0
+* detector: 40 pF pad, charge drawn out of the input in 10 ns, 4 ns after tick 16;
+* cycle 0 converts 0 pC for the trim, the pulses start in cycle 1
+.param tp0={t0+cycle+16*tclk+4n} q1=4p q2=0 q3=2p q4=6p q5=0
 .param tp1={tp0+cycle} tp2={tp0+2*cycle} tp3={tp0+3*cycle} tp4={tp0+4*cycle}
 cpad in 0 40p
 ipad in 0 pwl(0 0
@@ -23,18 +24,20 @@ ipad in 0 pwl(0 0
 xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd 0 puma_channel
 
-.save v(in) v(clk) v(valid) v(vddd) v(xchannel.out)
+.save v(in) v(clk) v(valid) v(vddd) v(xchannel.xblocks.out)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-* five cycles and the code of the last pulse at tick 11 of the sixth
+* the trim cycle, five pulses and the code of the last one at tick 11 of cycle 6
+* (steps up to 0.5 ns, not the default 0.1 ns tstep: doc/run_time.rst)
 .control
+set code_trim
 stop when time > 1n
-tran 0.1n 1675n
+tran 0.1n 1985n 0 0.5n
 .endc
 .include bench/trim.inc
 .control
 linearize
-let out = v(xchannel.out)
+let out = v(xchannel.xblocks.out)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(clk) v(valid) v(vddd) out v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

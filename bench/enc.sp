@@ -1,37 +1,42 @@
 * enc: input-referred noise charge with reset-and-sample weighting
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda ibias 10u
-vvrefp vrefp_s 0 0.8
-rvrefp vrefp_s vrefp 10
-vvrefn vrefn_s 0 0.25
-rvrefn vrefn_s vrefn 10
-vvcm vcm_s 0 0.55
-rvcm vcm_s vcm 10
-vvpre vpre 0 0.4
-vvtest vtest 0 0
+.include bench/frontend.inc
 
-* controls: reset closed, injector plate at vss, gate and DAC tracking
+* controls: reset closed, injector plate at vss, gate and DAC tracking as in ticks 12 to 15
 vctl_rst rst_s 0 {vddd}
-rrst rst_s rst 100
 vctl_trk trk_s 0 {vddd}
-rtrk trk_s trk 100
 vctl_pre pre_s 0 0
-rpre pre_s pre 100
 vctl_tst tst_s 0 0
-rtst tst_s tst 100
-vlow low 0 0
-vhigh high 0 {vddd}
-
-* channel front end
-xcsa in out ibias rst vdda vddd 0 puma_csa
-xinjector in vpre vtest pre tst vddd 0 puma_injector
-xsample out bus trk vddd 0 puma_sample
-xdac bus top vrefp vrefn vcm trk low high low low low low low low low low low low vddd 0 puma_dac
-cpad in 0 40p
 ipad 0 in dc 0 ac 0
+
+* comparator: a second one, strobed 0.25 LSB off balance, gives the integration window
+vstrobe_t strobe_t_s 0 pulse(0 {vddd} 1n 0.1n 0.1n 6n 20n)
+rstrobe_t strobe_t_s strobe_t 100
+vcmpt_inn cmpt_inn vcm -0.134m
+xcmpt vcm cmpt_inn strobe_t cmpt_q vdda vddd 0 puma_comparator
+
+* its input pair at the integration operating point, drains held at the window's
+* middle level; the differential drain current, 1 V per mA, passes a noiseless
+* first-order low-pass with the window's noise bandwidth of 1 / (2 T)
+xcmpn vcm cmpn_inn cmpn_x1 cmpn_x2 cmpn_tail cmpn_clk 0 puma_comparator_input
+vcmpn_clk cmpn_clk 0 {vddd}
+vcmpn_in cmpn_inn vcm dc 0 ac 0
+vcmpn_hold cmpn_hold 0 {vdd - 0.25}
+vcmpn_x1 cmpn_hold cmpn_x1 0
+vcmpn_x2 cmpn_hold cmpn_x2 0
+bcmpn cmpn_diff 0 v = (i(vcmpn_x1) - i(vcmpn_x2)) * 1k
+rcmpn cmpn_diff cmpn_win 1k noisy=0
+ccmpn cmpn_win 0 1p
+
+* top-plate attenuation: a DAC converting, every plate at its own vrefn, top plate open
+* and held at vcm for DC only,
+* with a comparator in reset on it
+vvrefn_a vrefn_a_s 0 0.25 ac 0
+rvrefn_a vrefn_a_s vrefn_a 10
+xdac_a bus_a top_a vrefp vrefn_a vcm low low low low low low low low low low low low low vddd 0 puma_dac
+xcomparator_a vcm top_a low comparator_a_q vdda vddd 0 puma_comparator
+lbus_a bus_a vcm 1e6
+ltop_a top_a vcm 1e6
 
 * DC hold for amplification: out = in - vshift, open above 1 kHz
 vshift outs out 0
@@ -66,27 +71,63 @@ rsampled sampled_w 0 150k noisy=0
 
 .control
 set num_threads=1
-* ngspice has no periodic noise analysis, so this is an estimate from two .noise runs
-* at the reset and amplification operating points. The reset switch's slow noise does
-* not come back after release, so the part of it that the high-pass removes is added
-* back: CF^2 kT R / 150 ns, with R the switch path's resistance.
+* ngspice has no periodic noise analysis, so this is an estimate from .noise runs at
+* the reset and amplification operating points and at the comparator's integration
+* operating point. The reset switch's slow noise does not come back after release, so
+* the part of it that the high-pass removes is added back: CF^2 kT R / 150 ns, with R
+* the switch path's resistance.
 
-* reset operating point, and the switch path's resistance from the feedback admittance
-* at 100 kHz, where the DC hold is open and CF is only a small part of it
-op
-let vbase_v = v(in)
-let vddd_v = v(vddd)
+* comparator window
+* Its noise acts at the decisions, so it is referred to the sampled voltage through
+* the top plate's attenuation and to the input through CF. The window T runs from the
+* strobe's middle to the point where the latch outputs, reset at vdda, have fallen by
+* a tenth, which is when the latch takes over from the input pair.
+* The DC holds are made short for the transient, where 1 MH would stall the time step.
+alter lhold = 1n
+alter lbus_a = 1n
+alter ltop_a = 1n
+tran 20p 4n
+alter lhold = 1e6
+alter lbus_a = 1e6
+alter ltop_a = 1e6
+let clk_level = v(xcmpt.clk) / v(vddd)
+let out_level = (v(xcmpt.outp) + v(xcmpt.outm)) / 2 / v(vdda)
+meas tran t_strobe when clk_level=0.5 rise=1
+meas tran t_latch when out_level=0.9 fall=1
+let window_ns = (t_latch - t_strobe) * 1e9
+set windowns = "$&window_ns"
+let t_middle = (t_strobe + t_latch) / 2
+set tmiddle = "$&t_middle"
+meas tran x_middle find v(xcmpt.x1) at=$tmiddle
+let r_window = (t_latch - t_strobe) / 2 / 1p
+alter vcmpn_hold dc = $&x_middle
+alter rcmpn = $&r_window
+
+* reset operating point, the transient's first point
+let vbase_v = v(in)[0]
+let vddd_v = v(vddd)[0]
 print vbase_v
 set vbase = "$&vbase_v"
 set vdddv = "$&vddd_v"
-let cf_pf = v(cfq_pf)
+let cf_pf = v(cfq_pf)[0]
 set cfpf = "$&cf_pf"
+
+* the switch path's resistance from the feedback admittance at 100 kHz, where the
+* DC hold is open and CF is only a small part of it
 alter @ipad[acmag] = 1
+alter @vcmpn_in[acmag] = 1
+alter @vvrefn_a[acmag] = 1
 ac lin 1 100k 100k
 let reset_ohm = 1 / real(1 / (v(in) - v(out)))
 print reset_ohm
 set rsw = "$&reset_ohm"
+let gain_window = mag(v(cmpn_win))
+set gainwindow = "$&gain_window"
+let attenuation = mag(v(top_a))
+set atten = "$&attenuation"
 alter @ipad[acmag] = 0
+alter @vcmpn_in[acmag] = 0
+alter @vvrefn_a[acmag] = 0
 
 * reset
 noise v(frozen_w) ipad dec 20 1e3 1e10 1
@@ -94,8 +135,11 @@ let total = onoise_total
 set reset_e = "$&total"
 
 * main devices: channel, induced gate and flicker noise
-set devices = ( xcsa.xm1.nsg13_lv_nmos xcsa.xmf.nsg13_lv_pmos xcsa.xml.nsg13_lv_nmos xcsa.xmr.nsg13_lv_nmos xdac.xmt.nsg13_lv_nmos xsample.xmn.nsg13_lv_nmos )
-set device_names = ( input_device folding_source load_source reset_switch dac_top_switch sample_gate )
+* The drawn CSA core is simulated extracted, where its devices lose their names, so
+* only the schematic blocks' switches are listed here. make noise-table lists the
+* core's devices on the schematic.
+set devices = ( xdac.xmt.nsg13_lv_nmos xsample.xmn.nsg13_lv_nmos )
+set device_names = ( dac_top_switch sample_gate )
 set reset_shares = ( )
 foreach device $devices
   let sq = 0
@@ -126,11 +170,21 @@ foreach device $devices
   set amp_shares = ( $amp_shares "$&sq" )
 end
 
+* comparator noise
+noise v(cmpn_win) vcmpn_in dec 20 1e3 1e10 1
+let total = onoise_total
+set comparator_v = "$&total"
+let comparator_window_ns = $windowns
+let comparator_uv = $comparator_v / $gainwindow * 1e6
+let comparator_attenuation = $atten
+let comparator_e = comparator_uv * 1e-6 / comparator_attenuation * $cfpf * 1e-12 / 1.602177e-19
+print comparator_window_ns comparator_uv comparator_attenuation comparator_e
+
 * total
 let enc_reset_e = $reset_e
 let enc_amp_e = $amp_e
 let enc_switch_slow_e = $cfpf * 1e-12 / 1.602177e-19 * sqrt(boltz * ($temp + 273.15) * $rsw / 150n)
-let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2)
+let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2 + comparator_e^2)
 print enc_e enc_reset_e enc_switch_slow_e enc_amp_e
 
 * main devices over both phases

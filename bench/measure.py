@@ -135,47 +135,74 @@ def sampled_codes(waveforms, count, what):
     return codes, sampled, figures
 
 
-def channel_figures(waveforms, charges_pc):
-    codes, sampled, figures = sampled_codes(waveforms, len(charges_pc), "charges")
+def after_trim(values, trim, what):
+    """Indices of the cycles after the leading trim cycles."""
+    if trim < 0 or trim >= len(values):
+        raise MeasureError(f"{trim} trim cycles leave no {what}")
+    return list(range(trim, len(values)))
 
-    zero = [k for k, charge in enumerate(charges_pc) if charge == 0]
-    full = [k for k, charge in enumerate(charges_pc) if charge == 4]
-    if not zero or not full:
-        raise MeasureError("the sequence needs a 0 pC and a 4 pC pulse")
+
+def pedestal(codes, levels, measured, what):
+    """Code of the first zero cycle after the trim."""
+    zero = [k for k in measured if levels[k] == 0]
+    if not zero:
+        raise MeasureError(f"no zero {what} after the trim")
+    return zero[0], codes[zero[0]]
+
+
+def channel_figures(waveforms, charges_pc, trim=0):
+    codes, sampled, figures = sampled_codes(waveforms, len(charges_pc), "charges")
+    measured = after_trim(charges_pc, trim, "charges")
+
+    zero_index, figures["pedestal_code"] = pedestal(codes, charges_pc, measured, "charge")
+    zero = [k for k in measured if charges_pc[k] == 0]
+    full = [k for k in measured if charges_pc[k] == 4]
+    if not full:
+        raise MeasureError("the sequence needs a 4 pC pulse after the trim")
     nominal = 1024 / (CF * (VREFP - VREFN)) * 1e-12
-    slope = (codes[full[0]] - codes[zero[0]]) / 4
+    slope = (codes[full[0]] - codes[zero_index]) / 4
     figures["codes_per_pc"] = slope
     figures["gain_error_pct"] = (slope / nominal - 1) * 100
 
     # order: codes rise with charge, overload clips at full scale
     order_errors = 0
-    ranked = sorted(set(charges_pc))
+    ranked = sorted(set(charges_pc[k] for k in measured))
     for lower, higher in zip(ranked, ranked[1:]):
-        low_codes = [c for c, q in zip(codes, charges_pc) if q == lower]
-        high_codes = [c for c, q in zip(codes, charges_pc) if q == higher]
+        low_codes = [codes[k] for k in measured if charges_pc[k] == lower]
+        high_codes = [codes[k] for k in measured if charges_pc[k] == higher]
         if max(low_codes) >= min(high_codes) and min(high_codes) != CODE_MAX:
             order_errors += 1
-    for code, charge in zip(codes, charges_pc):
-        if charge > 4 and code != CODE_MAX:
+    for k in measured:
+        if charges_pc[k] > 4 and codes[k] != CODE_MAX:
             order_errors += 1
     figures["order_errors"] = order_errors
 
     # memory: zero-charge samples after the largest and the full-scale pulse
-    after_full = [k for k in zero if k > 0 and charges_pc[k - 1] == 4]
-    after_over = [k for k in zero if k > 0 and charges_pc[k - 1] > 4]
+    after_full = [k for k in zero if k > trim and charges_pc[k - 1] == 4]
+    after_over = [k for k in zero if k > trim and charges_pc[k - 1] > 4]
     if after_full and after_over:
         difference = sampled[after_over[0]] - sampled[after_full[0]]
         figures["memory_lsb"] = abs(difference) / LSB
     return figures
 
 
-def inject_figures(waveforms, vtest_levels, cinj_over_cf):
+def inject_figures(waveforms, vtest_levels, cinj_over_cf, trim=0):
     codes, _, figures = sampled_codes(waveforms, len(vtest_levels), "test levels")
-    zero = vtest_levels.index(0.0)
-    half = max(range(len(vtest_levels)), key=lambda k: vtest_levels[k])
+    measured = after_trim(vtest_levels, trim, "test levels")
+    zero, figures["pedestal_code"] = pedestal(codes, vtest_levels, measured, "test level")
+    half = max(measured, key=lambda k: vtest_levels[k])
+    if vtest_levels[half] <= 0:
+        raise MeasureError("no test level above zero after the trim")
     ideal = cinj_over_cf * vtest_levels[half] / LSB
     figures["ideal_lsb"] = ideal
     figures["error_lsb"] = codes[half] - codes[zero] - ideal
+    return figures
+
+
+def pedestal_figures(waveforms, charges_pc, trim=0):
+    codes, _, figures = sampled_codes(waveforms, len(charges_pc), "charges")
+    measured = after_trim(charges_pc, trim, "charges")
+    _, figures["pedestal_code"] = pedestal(codes, charges_pc, measured, "charge")
     return figures
 
 
@@ -212,12 +239,13 @@ def numbers(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "inject", "adc"])
+    parser.add_argument("bench", choices=["channel", "inject", "power", "adc"])
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--charges", type=numbers, help="pC of each pulse, in order")
     parser.add_argument("--vtest", type=numbers, help="vtest of each test cycle, in order")
     parser.add_argument("--ratio", type=float, help="drawn Cinj / CF")
     parser.add_argument("--inputs", type=numbers, help="input volts of each conversion")
+    parser.add_argument("--trim", type=int, default=0, help="leading cycles that trim vpre and take no part in the figures")
     args = parser.parse_args(argv)
 
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.dat")
@@ -226,11 +254,15 @@ def main(argv=None):
         if args.bench == "channel":
             if not args.charges:
                 raise MeasureError("--charges is needed")
-            figures = channel_figures(waveforms, args.charges)
+            figures = channel_figures(waveforms, args.charges, args.trim)
+        elif args.bench == "power":
+            if not args.charges:
+                raise MeasureError("--charges is needed")
+            figures = pedestal_figures(waveforms, args.charges, args.trim)
         elif args.bench == "inject":
             if not args.vtest or args.ratio is None:
                 raise MeasureError("--vtest and --ratio are needed")
-            figures = inject_figures(waveforms, args.vtest, args.ratio)
+            figures = inject_figures(waveforms, args.vtest, args.ratio, args.trim)
         else:
             if not args.inputs:
                 raise MeasureError("--inputs is needed")

@@ -1,36 +1,12 @@
 * stability: CSA loop gain in reset and in amplification, with its loads
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda ibias 10u
-vvrefp vrefp_s 0 0.8
-rvrefp vrefp_s vrefp 10
-vvrefn vrefn_s 0 0.25
-rvrefn vrefn_s vrefn 10
-vvcm vcm_s 0 0.55
-rvcm vcm_s vcm 10
-vvpre vpre 0 0.4
-vvtest vtest 0 0
+.include bench/frontend.inc
 
 * controls: reset closed, injector plate at vss, gate and DAC tracking as in ticks 12 to 15
 vctl_rst rst_s 0 {vddd}
-rrst rst_s rst 100
 vctl_trk trk_s 0 {vddd}
-rtrk trk_s trk 100
 vctl_pre pre_s 0 0
-rpre pre_s pre 100
 vctl_tst tst_s 0 0
-rtst tst_s tst 100
-vlow low 0 0
-vhigh high 0 {vddd}
-
-* channel front end
-xcsa in out ibias rst vdda vddd 0 puma_csa
-xinjector in vpre vtest pre tst vddd 0 puma_injector
-xsample out bus trk vddd 0 puma_sample
-xdac bus top vrefp vrefn vcm trk low high low low low low low low low low low low vddd 0 puma_dac
-cpad in 0 40p
 
 * DC hold for amplification: out = in - vshift, open above 1 kHz
 vshift outs out 0

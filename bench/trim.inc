@@ -1,12 +1,54 @@
-* Pedestal trim from the reset operating point: vpre = (Vbase - Vstart) * CF / Cinj,
-* with Vstart = vrefn + 32 LSB. The deck names the CSA input in and the vpre source vvpre,
-* and stops its transient just after the operating point ('stop when time > 1n'),
-* because d_cosim can't run an op and a transient in one ngspice process.
+* Pedestal trim of vpre, included just after the deck pauses its transient at 1 ns
+* ('stop when time > 1n'), because d_cosim can't run an op and a transient in one
+* ngspice process. The deck names the CSA input in and the vpre source vvpre.
+*
+* The first guess comes from the reset operating point, vpre = (Vbase - Vstart) * CF / Cinj
+* with Vstart = vrefn + 32 LSB. A converting deck sets code_trim, saves v(vddd) and
+* v(code9) to v(code0), and converts 0 pC in cycle 0. Its code is read at 440 ns, in
+* tick 11 of cycle 1 after the code is out (425.5 ns) and before the plate steps to vpre
+* in tick 16 (478 ns), and moves vpre by (code - 32) LSB * CF / Cinj, so cycle 1 is the
+* first trimmed one.
 .control
+
+* first guess from the reset operating point
 let vbase_v = v(in)[0]
-let vpre_v = (vbase_v - 0.2671875) * 9 / 4
-alter vvpre dc = vpre_v
-print vbase_v vpre_v
+let vpre_guess_v = (vbase_v - 0.2671875) * 9 / 4
+alter vvpre dc = vpre_guess_v
+print vbase_v vpre_guess_v
 delete all
+if $?code_trim
+  stop when time > 440n
+else
+  let vpre_v = vpre_guess_v
+  print vpre_v
+end
 resume
+
+if $?code_trim
+
+  * code of the 0 pC cycle
+  let last = length(time) - 1
+  let high = v(vddd)[last] / 2
+  let trim_code = 512 * (v(code9)[last] gt high) + 256 * (v(code8)[last] gt high)
+  let trim_code = trim_code + 128 * (v(code7)[last] gt high) + 64 * (v(code6)[last] gt high)
+  let trim_code = trim_code + 32 * (v(code5)[last] gt high) + 16 * (v(code4)[last] gt high)
+  let trim_code = trim_code + 8 * (v(code3)[last] gt high) + 4 * (v(code2)[last] gt high)
+  let trim_code = trim_code + 2 * (v(code1)[last] gt high) + (v(code0)[last] gt high)
+
+  * A clipped code gives the sign of the error only. The tester repeats the step
+  * then, but a bench must never get there, so it voids its run.
+  if trim_code lt 1
+    echo Error: pedestal trim code clipped at 0
+  end
+  if trim_code gt 1022
+    echo Error: pedestal trim code clipped at 1023
+  end
+
+  * correction by the code's distance from 32
+  let vpre_v = vpre_guess_v + (trim_code - 32) * 0.55 / 1024 * 9 / 4
+  alter vvpre dc = vpre_v
+  print trim_code vpre_v
+  delete all
+  resume
+end
 .endc

@@ -18,8 +18,9 @@ Supply vdda, vddd          1.2 V (1.08 to 1.32 V), common ground vss
 Cycle                      308 ns, 32 ticks of clk (9.625 ns), reset in ticks 0 to 15
 CF                         9 pF, two cap_cmim of 4.5 pF
 Cinj                       4 pF
-CSA output load            16 pF of cap_cmim plus the DAC
+CSA output load            20 pF of cap_cmim plus the DAC
 ADC window                 vrefn 0.25 V to vrefp 0.80 V, 1 LSB = 0.537 mV
+vcm                        0.55 V through 10 ohm, comparator reference and top-plate level
 Start level                vrefn + 32 LSB = 0.267 V (pedestal code 32)
 vpre trim                  vpre = (Vbase - Vstart) * CF / Cinj
 =========================  ==========================================================
@@ -40,6 +41,7 @@ its switches need. A control at 1 closes the switch that it names.
 Block            Ports (in order)
 ===============  ==========================================================================
 puma_csa         in out ibias rst vdda vddd vss
+puma_csa_core    in out ibias rst vdda vddd vss (puma_csa without its load)
 puma_injector    in vpre vtest pre tst vddd vss
 puma_sample      a b trk vddd vss
 puma_dac         bus top vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss
@@ -99,14 +101,22 @@ Blocks as built
 ---------------
 
 CSA
-  The input device is 300/0.13 um with a cascode of its own, and both output
+  The input device is 600/0.13 um with a cascode of its own, and both output
   cascodes are gain-boosted, because a plain folded cascode gives only 45 to
   58 dB at 1.08 V. The open-loop gain stays above 70 dB from 0.21 to 0.83 V at
   typical and from 0.19 to 0.71 V at slow_cold. The reset path is a 60/0.3 um
   NMOS switch in series with an rppd resistor, 1.7 to 2.1 kOhm over the
   corners, which keeps the reset loop's phase margin above 60 degrees. Every
   bias node is RC-filtered with rhigh and cap_cmim to keep the mirrors' noise
-  out. The baseline runs from 0.35 V (fast_hot) to 0.51 V (slow_cold).
+  out. The baseline runs from 0.31 V (fast_hot) to 0.48 V (slow_cold). The
+  input device runs near weak inversion (gm/Id of 24 at slow_cold), because
+  its gm divides the noise of the folding and load sources as well as its
+  own. The 20 pF output load lowers the amplification and reset noise. It
+  is the largest load at which the CSA recovers from a 6 pC overload within
+  the reset phase at fast_hot (0 pC after 6 pC samples 0.47 LSB from 0 pC
+  after 4 pC, against 1.7 LSB at 24 pF), and the reset loop keeps 63
+  degrees there. The core (amplifier, bias, CF and reset) is
+  puma_csa_core, and puma_csa adds the load.
 
 Injector
   Transmission gates connect the plate to vpre and vtest (under 500 ohm from
@@ -129,17 +139,44 @@ DAC
   block. A trial settles to within 0.03 LSB at the strobe at slow_cold.
 
 Comparator
-  A StrongARM with 128/0.26 um inputs and 2 pF integration capacitors, a
+  A StrongARM with 384/0.13 um inputs and 2 pF integration capacitors, a
   reset tail, and a capacitor from the strobe that cancels most of the
-  kickback onto the floating top plate. It resolves 0.25 LSB in 2.9 ns at
-  slow_cold.
+  kickback onto the floating top plate. The short inputs have a higher
+  threshold, so they integrate at a gm/Id of 11 to 19 instead of 7 to 12,
+  which lowers the input noise to 19 to 32 uV over the corners (enc bench).
+  The wider pair's kickback leaves an offset of about +5 mV at typical and
+  slow_cold and -5 mV at fast_hot, which the pedestal trim absorbs. It
+  resolves 0.25 LSB in 3.4 ns at slow_cold.
 
 Logic
   160 kit cells (37 flip-flops). At ss, 1.08 V and 85 C the cells put out
   their controls at most 0.45 ns after a clock edge and need cmp 0.5 ns before
-  the rising edge. The comparator is strobed about 4.9 ns into a tick and may
-  take 3 ns, which leaves about 1.2 ns. The d_cosim benches carry these worst
-  delays at every corner.
+  the rising edge. The d_cosim benches carry these worst delays at every
+  corner, the strobe included, so the comparator is strobed about 5.3 ns
+  into a tick. It takes 3.4 ns at slow_cold (comparator bench), which leaves
+  about 0.46 ns before the setup time. The comparator bench prints the
+  decision time at every corner.
+
+Noise budget
+------------
+
+The enc bench estimates the channel's noise from .noise runs at the reset and
+amplification operating points and at the comparator's integration operating
+point (ngspice has no periodic noise analysis). The comparator acts at the
+decisions, so its input noise is referred to the sampled voltage through the
+top plate's attenuation (0.85 to 0.87) and to the input through CF. The
+shares at the two worst corners on the schematic, from enc runs made while
+the load was chosen (doc/failures.rst, attempt 4):
+
+====================================  =========  =========
+Share (e rms)                         slow_hot   fast_hot
+====================================  =========  =========
+Charge frozen at reset release        2133       2301
+Amplification, sampled on the DAC     2714       2611
+Reset switch's slow noise             509        374
+Comparator                            1740       1888
+Total (limit 4000)                    3899       3978
+====================================  =========  =========
 
 Figures moved from the plan
 ---------------------------
@@ -148,6 +185,8 @@ Figures moved from the plan
 Figure                 Plan          Now         Reason
 =====================  ============  ==========  ======================================
 CSA and bias power     1.66 mW       1.89 mW     gain boosters and filtered references
-Comparator power       0.10 mW       0.34 mW     noise needs the 2 pF integration caps
-Comparator noise       30 uV         31-50 uV    estimate, see the pending list
+Comparator power       0.10 mW       0.43 mW     noise needs 2 pF and a wide input pair
+Comparator noise       30 uV         19-32 uV    .noise estimate in the enc bench
+CSA output load        16 pF         20 pF       channel noise with the comparator counted
+Input device           (not set)     600/0.13    gm for the noise of all three sources
 =====================  ============  ==========  ======================================

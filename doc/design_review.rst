@@ -106,3 +106,128 @@ the run named in the README, or the pending row that keeps the item open.
      - A sync in tick 31 changes neither the cycle nor valid.
      - make logic-test, six syncs in a row at tick 31, every code valid.
        Passed in make logic-test.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again from its netlists, benches and logs, with
+review runs on a scratch copy. Each finding below was repaired in this design
+pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - enc left the comparator out. Its input noise, estimated by hand at 31
+       to 50 uV, is 1700 to 2800 e at the input, which takes fast_hot from
+       3831 e to between 4600 and 5000 e.
+     - high
+     - The enc bench adds a .noise estimate of the comparator (its input pair
+       at the integration operating point, weighted by the integration
+       window, referred through the top plate's attenuation and CF). The
+       input device went to 600/0.13 um, the CSA load to 24 pF and the
+       comparator inputs to 384/0.13 um (doc/failures.rst, three attempts).
+     - enc at every corner, comparator_e printed. See the README for the
+       figures of the run that made them.
+   * - L2
+     - The trim from the reset operating point can't see the reset switch's
+       charge at release, so the pedestal sat at codes 70 to 78 instead of
+       32, and it can't see the detector's capacitance.
+     - medium
+     - The converting benches trim as the tester does: a 0 pC cycle is
+       converted and vpre is corrected by the code's distance from 32 within
+       the same transient (doc/tester_procedure.rst).
+     - channel, inject and power print trim_code, vpre_v and pedestal_code.
+   * - L3
+     - The converter's error changes with the code (+4.7, +3.4 and +4.0 LSB
+       at 0, 2 and 4 pC at typical), an end-point INL of about 1 LSB that a
+       model with an ideal converter would not show.
+     - high
+     - See doc/failures.rst, ADC offset, attempt 3.
+     - adc at every corner (row adc_code_errors).
+   * - L4
+     - Codes depend on the simulator's tolerances by one or two LSB on
+       inject at typical.
+     - medium
+     - The converting benches were run once at tighter tolerances and their
+       codes compared (doc/run_time.rst).
+     - doc/run_time.rst.
+   * - L5
+     - A whole-channel transient took 150 to 380 s and CI 35 minutes.
+     - medium
+     - The time was measured before anything changed (doc/run_time.rst), and
+       the settings were chosen from that profile. Every DAC unit is kept.
+     - CPU time of each bench, printed by CI.
+
+Review of the changed plan
+--------------------------
+
+The changes of this design pass (a 20 pF CSA load, a 600/0.13 um input
+device, a 384/0.13 um comparator pair, and the comparator counted in enc)
+were reviewed from the specification and the changed plan alone, by working
+cases at the worst corner by hand. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - The top plate's kT/C, about 26 uV at 85 C, is 1660 to 1730 e at the
+       input and seems missing from the noise budget.
+     - high
+     - No fix: the amplification share is the .noise of the charge that the
+       DAC holds when the top plate opens, so the top switch's noise is in
+       it (enc.enc_dac_top_switch_e, 770 to 1090 e). The hand
+       estimate takes the bottom plates as grounded; in the circuit they
+       reach ground through the gate and the CSA's load.
+     - enc at every corner, its dac_top_switch share.
+   * - P2
+     - enc keeps 22 e of margin at fast_hot on the schematic, less than the
+       extracted core's wiring may take.
+     - high
+     - Margin stated in the README; enc is judged with the drawn core
+       extracted.
+     - enc at every corner on the netlist that CI simulates.
+   * - P3
+     - 4 pC at slow_cold ends at 0.712 V with CF = 9 pF, at the edge of the
+       70 dB range.
+     - high
+     - No fix: at slow_cold the MIM is at cap_wcs (CF about 9.9 pF), so
+       4 pC ends at 0.67 V. The INL over the range is the linearity row's,
+       which waits for the model.
+     - channel at slow_cold (4 pC code); inl row, pending.
+   * - P4
+     - The SAR loop keeps 0.46 ns at slow_cold, not 0.8 ns, because the
+       strobe also leaves the logic 0.45 ns after the clock edge.
+     - medium
+     - Plan corrected. The benches already model the strobe's delay.
+     - channel, inject and adc at every corner; comparator bench prints
+       the decision time at every corner.
+   * - P5
+     - The memory after a 6 pC overload goes from 0.47 LSB at 20 pF to
+       1.7 LSB at 24 pF, so a small extra load crosses the 0.5 LSB row.
+     - medium
+     - Load kept at 20 pF, because 16 pF fails enc. The row is judged at
+       every corner on the extracted core.
+     - channel_memory at every corner.
+   * - P6
+     - Power at typical has no total by block and may be near the limit.
+     - medium
+     - The power bench prints each block's share.
+     - power at typical.
+   * - P7
+     - vcm is not in the levels table.
+     - low
+     - Added.
+     - doc/architecture.rst.

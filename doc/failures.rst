@@ -60,6 +60,60 @@ ENC bench probing the bus
   bus-switch noise at slow_hot that the sampled charge never sees. It now
   probes the charge on the bottom plates.
 
+Channel noise with the comparator counted
+-----------------------------------------
+
+The enc bench now adds the comparator's input noise, from a .noise run of its
+input pair at the integration operating point weighted by the integration
+window, referred to the sampled voltage through the top plate's attenuation
+and to the input through CF (enc.comparator_e). The limit is 4000 e at every
+corner.
+
+Attempt 1: the comparator counted, nothing else changed
+  enc gave 3944, 3664, 4526 and 4554 e at typical, slow_cold, slow_hot and
+  fast_hot, with the comparator at 27 to 44 uV (1840 to 2470 e). The
+  StrongARM's 128/0.26 um inputs ran at gm/Id of about 7 at the integration
+  point, so the window of 0.38 ns at fast_hot bought little charge per unit
+  of noise.
+
+Attempt 2: input device of 600/0.13 um
+  Doubling the input device's width takes it near weak inversion, and its gm
+  lowers the input-referred noise of the folding and load sources as well.
+  The CSA's own part fell from 3815 to 3558 e at slow_hot and from 3831 to
+  3567 e at fast_hot, but with the comparator unchanged enc stayed at 4312
+  and 4339 e. The baseline at fast_hot fell from 0.350 to 0.310 V, still
+  inside the 0.29 V the vpre range allows.
+
+Attempt 3: 24 pF load and a shorter, wider comparator input pair
+  The CSA load went from 16 to 24 pF, which lowers both the amplification and
+  the reset shares, and the comparator inputs went to 384/0.13 um, where the
+  higher threshold of the short device raises gm/Id at the start of
+  integration from 7 to 11 at fast_hot and from 12 to 19 at slow_cold. enc
+  gave 3417, 3156, 3851 and 3932 e (comparator 1354 to 1888 e, 19 to 32 uV),
+  and settle stayed at most 0.092 LSB. The channel bench, though, gave a
+  memory of 1.67 LSB at fast_hot (limit 0.5): after 6 pC the output has to
+  slew 0.7 V back down through the 0.33 mA load branch, which takes 65 ns
+  into 30 pF, and the reset no longer settles by tick 16. With the 300 um
+  input device the memory was 1.57 LSB, so the load is the cause.
+
+Attempt 4: 20 pF load
+  With 20 pF the memory at fast_hot is 0.47 LSB (0.04 LSB at 16 pF), enc is
+  3978 e at fast_hot and 3899 e at slow_hot, and the reset loop keeps 63.1
+  degrees at fast_hot. Both enc and the memory meet their limits with little
+  margin, because each pulls the load the other way. The comparator's wider
+  pair also took its decision time at slow_cold from 2.9 to 3.4 ns and its
+  kickback offset from under 0.5 mV to 15.8 mV, so the strobe's compensation
+  capacitor went from 6.7 to 9.5 um square (+5 mV at typical and slow_cold,
+  -5 mV at fast_hot, from the comparator bench).
+
+Operating point of the enc bench
+  The comparator's window comes from a transient of the whole enc deck. With
+  the 1 MH DC hold in place that transient stopped on a time step of 1e-23 s
+  at the CSA's fold node at slow_hot, and a converting DAC whose top plate and
+  bus were held by 1 GOhm made the operating point land on a wrong solution
+  (0.377 V at the input instead of 0.409 V at typical). The holds are now
+  inductors, shorted to 1 nH for the transient only.
+
 Sampling gate and DAC
 ---------------------
 
@@ -132,14 +186,80 @@ Attempt 2: replica reference plate
   replica), a fixed rsil return did not follow the switches over corners,
   and 20 fF on the return node stopped slow_hot on a too-small time step.
 
+Attempt 3a: where the error comes from
+  A copy of the adc deck with the bits held at a fixed code and no strobe
+  reads the top plate after sampling. At typical the sampled level was off
+  by 0.71, 0.40, 0.03, 0.00, -0.08 and -0.01 LSB at levels 68, 256, 482,
+  512, 768 and 895 LSB. Over the same levels it spread by 0.57, 0.18 and
+  0.24 LSB at fast_hot, slow_cold and slow_hot, around -3.1, +1.3 and +0.9
+  LSB. The same deck with three strobes at the code put the trip point
+  5.30, 4.73, 4.27, 4.17, 4.27 and 4.64 LSB high at typical. So the
+  sampling gives most of the code-dependent part, and the comparator a
+  nearly constant 4.2 to 4.6 LSB. The comparator bench drives its floating
+  input from an ideal source and gives -0.01 mV at typical, but with 60 ohm
+  in series with its plate it gives +3.3 mV. In the converter the kickback
+  returns through the bit switches and the 10 ohm references, so the
+  kickback capacitor, which was tuned on the bench, leaves 2.2 to 2.5 mV.
+  It is highest at the ends of the range, where every plate returns through
+  the same reference.
+
+Attempt 3b: slow top-switch turn-off
+  With a fixed 40 ohm in place of the sampling gate, the spread at typical
+  fell from 0.79 to 0.16 LSB. The gate's resistance (13.5 to 26.6 ohm over
+  the swing at typical, 17 to 85 ohm at slow_cold) sets how much of the top
+  switch's channel charge lands on the top plate while the switch still
+  conducts. A 0.3 um pull-down on the switch's gate, with the dummy at 0.29
+  of Mt, gave spreads of 0.30 and 0.09 LSB at typical and fast_hot but 0.65
+  and 0.44 LSB at slow_cold and slow_hot, and offsets from -10.8 to +6.4 LSB
+  over the corners, because the fall rate then follows the corner. It was
+  dropped.
+
+Attempt 3c: hard top-switch turn-off
+  A 40 um pull-down, with a 12 um pull-up in the predriver, turns Mt off
+  before its channel can redistribute, so the charge divides as in the
+  device and no longer as the gate's resistance says. With the dummy raised
+  from 0.46 to 0.51 of Mt, the sampled level is off by -0.02 to 0.11, 0.33
+  to 0.48, -0.55 to -0.51 and -0.63 to -0.62 LSB at typical, fast_hot,
+  slow_cold and slow_hot (spreads of 0.12, 0.16, 0.04 and 0.01 LSB). The
+  trip point at typical is now 4.73, 4.36, 4.17, 4.17, 4.36 and 4.64 LSB
+  high at the six levels, bowed as the kickback is. The adc bench gives 6,
+  6, 3 and 5 code errors at typical, fast_hot, slow_cold and slow_hot,
+  against 6 at every corner before. Its codes are 4 to 5 LSB high at
+  typical, 8 to 9 LSB high at fast_hot and 0 to 1 LSB high at the slow
+  corners, against 4 to 5, 5 to 6 and 2 to 3 LSB before. At fast_hot the
+  old dummy's excess (-3.1 LSB) had hidden part of the comparator's offset.
+  What is left is that offset, which the pedestal trim absorbs in the
+  channel but the adc row counts. The sample bench is unchanged (0.127 LSB
+  at slow_cold), and enc gives 3830 e at fast_hot and 3820 e at slow_hot,
+  as before.
+
 Run time
 --------
 
 Whole-channel transients
   The plan gives a whole-channel run at most 2 minutes on one core. In the
   sign-off run the channel bench took up to 344 s, inject up to 183 s, adc up
-  to 267 s and power 381 s. Most of the time goes into the 1024 DAC units,
-  each a kit cap_cmim with its own series resistor, and the comparator's
-  regeneration at every decision. The whole run stays within its budget
-  (141 of 200 CPU-minutes), so the benches were left as they are.
+  to 267 s and power 381 s. A profile of inject (doc/run_time.rst) puts 85 %
+  of the analysis into device evaluation at each Newton iteration, and only
+  8 % into factoring and solving the matrix, so the 1024 DAC units, which
+  are linear and only enlarge the matrix, are not where the time goes. The
+  iterations come from XSPICE's trtol of 1, from ngspice's default step
+  limit of 0.1 ns (96 points in every quiet tick) and from the DAC switching
+  and comparator regeneration of the ten conversion ticks.
 
+Looser tolerances
+  set xtrtol=7, which restores the usual trtol of 7 for circuits with XSPICE
+  devices, cut the iterations of inject by a third, and method=trap by a
+  fifth. Both moved codes by 1 to 3 (the zero code of inject from 32 to 30
+  and 33) while the sampled levels stayed within 0.1 mV, which is most of
+  the inject row's 3 LSB. Only the step limit keeps the committed codes, so
+  the converting benches and power now step up to 0.5 ns, which saves 15 %
+  of the iterations of inject and 16 % of those of channel. That is short
+  of the 100 CPU-seconds per simulated microsecond that we aimed for.
+
+Codes at fast_hot
+  Even the committed reltol of 1e-3 is not quite converged at fast_hot. A
+  run at reltol 1e-4 converts inject's 0 pC sample to 32 where the benches
+  give 33, so inject reads -2.62 LSB there against -1.62 LSB converged, and
+  channel's unclipped codes are one higher (gain unchanged). The cost of
+  reltol 1e-4, about twice the iterations, was not taken.

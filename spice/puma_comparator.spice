@@ -1,29 +1,22 @@
 * puma_comparator: StrongARM latch with a set-reset latch on its outputs
 
-* gates, sized per instance
-.subckt puma_comparator_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
-Xn y a vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
-Xp y a vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
-.ends puma_comparator_inv
-
-.subckt puma_comparator_nor2 a b y vdd vss wn=0.3u wp=1.2u
-Xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*wn+0.68u} pd={wn+0.38u}
-Xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*wn+0.68u} pd={wn+0.38u}
-Xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.19u} ps={2*wp+0.68u} pd={wp+0.38u}
-Xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.19u} ad={wp*0.34u} ps={wp+0.38u} pd={2*wp+0.68u}
-Cwm m vss 0.2f
-.ends puma_comparator_nor2
+* tail and input pair
+* A subcircuit of its own, so that the noise estimate can bias it at its
+* integration operating point.
+.subckt puma_comparator_input inp inn x1 x2 tail clk vss
+XMt tail clk vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u  ; tail switch, 1.5 mA peak
+XM1 x1 inp tail vss sg13_lv_nmos w=384u l=0.13u ng=96 as=70p ad=70p ps=420u pd=420u  ; short for a higher threshold, wide for gm/Id near 10 at the integration point
+XM2 x2 inn tail vss sg13_lv_nmos w=384u l=0.13u ng=96 as=70p ad=70p ps=420u pd=420u  ; as M1
+.ends puma_comparator_input
 
 .subckt puma_comparator inp inn strobe q vdda vddd vss
 
 * strobe buffer
-Xs1 strobe sb vddd vss puma_comparator_inv wn=2u wp=4u  ; predriver
-Xs2 sb clk vddd vss puma_comparator_inv wn=8u wp=16u  ; 0.35 pF of tail and reset gates
+Xs1 strobe sb vddd vss puma_inv wn=2u wp=4u  ; predriver
+Xs2 sb clk vddd vss puma_inv wn=8u wp=16u  ; 0.35 pF of tail and reset gates
 
 * StrongARM core
-XMt tail clk vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u  ; tail switch, 1.5 mA peak
-XM1 x1 inp tail vss sg13_lv_nmos w=128u l=0.26u ng=32 as=24.9p ad=24.9p ps=144u pd=144u  ; gm/Id about 12 at the input level
-XM2 x2 inn tail vss sg13_lv_nmos w=128u l=0.26u ng=32 as=24.9p ad=24.9p ps=144u pd=144u  ; as M1
+Xinput inp inn x1 x2 tail clk vss puma_comparator_input
 XM3 outm outp x1 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u  ; latch, regenerates in about 0.3 ns
 XM4 outp outm x2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.1u pd=10.1u  ; as M3
 XM5 outm outp vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u  ; latch
@@ -48,17 +41,17 @@ Xc22 x2 vss cap_cmim w=26u l=26u
 * kickback compensation
 * Forming the channels of M1 and M2 draws charge from both inputs. inp is held by its source but
 * inn is the floating top plate, so the same charge is put back on inn from the rising clk.
-Xck clk inn cap_cmim w=6.7u l=6.7u  ; nulls the kickback offset at typical
+Xck clk inn cap_cmim w=9.5u l=9.5u  ; leaves +5 mV at typical and slow_cold, -5 mV at fast_hot
 
 * set-reset latch, which holds the decision while the core is in reset
-Xi1 outm set vddd vss puma_comparator_inv wn=0.5u wp=1u  ; equal loads on both outputs
-Xi2 outp rst vddd vss puma_comparator_inv wn=0.5u wp=1u  ; equal loads on both outputs
-Xn1 rst qb qi vddd vss puma_comparator_nor2 wn=0.5u wp=2u
-Xn2 set qi qb vddd vss puma_comparator_nor2 wn=0.5u wp=2u
+Xi1 outm set vddd vss puma_inv wn=0.5u wp=1u  ; equal loads on both outputs
+Xi2 outp rst vddd vss puma_inv wn=0.5u wp=1u  ; equal loads on both outputs
+Xn1 rst qb qi vddd vss puma_nor2 wn=0.5u wp=2u
+Xn2 set qi qb vddd vss puma_nor2 wn=0.5u wp=2u
 
 * output buffer
-Xo1 qi qo vddd vss puma_comparator_inv wn=0.5u wp=1u
-Xo2 qo q vddd vss puma_comparator_inv wn=2u wp=4u  ; drives the logic input
+Xo1 qi qo vddd vss puma_inv wn=0.5u wp=1u
+Xo2 qo q vddd vss puma_inv wn=2u wp=4u  ; drives the logic input
 
 * wire loads
 Cwinp inp vss 10f

@@ -51,27 +51,6 @@ XMT8 atst ggnd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XDG agnd ggnd ggndb vddd vss puma_injector_delay
 XDP apre gpre gpreb vddd vss puma_injector_delay
 XDT atst gtst gtstb vddd vss puma_injector_delay
-
-* wire loads, estimated
-cw_plate plate vss 20f
-cw_preb preb vss 2f
-cw_tstb tstb vss 2f
-cw_agnd agnd vss 2f
-cw_apre apre vss 2f
-cw_atst atst vss 2f
-cw_ag1 ag1 vss 1f
-cw_ag2 ag2 vss 1f
-cw_ag3 ag3 vss 1f
-cw_ap1 ap1 vss 1f
-cw_ap2 ap2 vss 1f
-cw_at1 at1 vss 1f
-cw_at2 at2 vss 1f
-cw_at3 at3 vss 1f
-cw_ggnd ggnd vss 5f
-cw_gpre gpre vss 5f
-cw_gpreb gpreb vss 5f
-cw_gtst gtst vss 5f
-cw_gtstb gtstb vss 5f
 .ends puma_injector
 
 .subckt puma_injector_delay a y yb vddd vss
@@ -85,8 +64,4 @@ XM3P yb rcb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XM3N yb rcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4P y yb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4N y yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cw_ab ab vss 2f
-cw_rc rc vss 1f
-cw_rcb rcb vss 2f
-cw_yb yb vss 3f
 .ends puma_injector_delay

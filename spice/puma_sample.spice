@@ -1,32 +1,18 @@
 * puma_sample: sampling gate from the CSA output to the DAC bus
 
-* gates, sized per instance
-.subckt puma_sample_inv a y vdd vss wn=0.3u wp=0.6u l=0.13u
-Xn y a vss vss sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*wn+0.68u} pd={2*wn+0.68u}
-Xp y a vdd vdd sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*wp+0.68u} pd={2*wp+0.68u}
-.ends puma_sample_inv
-
-.subckt puma_sample_nor2 a b y vdd vss wn=0.3u wp=1.2u
-Xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*wn+0.68u} pd={wn+0.38u}
-Xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.19u} ps={2*wn+0.68u} pd={wn+0.38u}
-Xpa m a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.19u} ps={2*wp+0.68u} pd={wp+0.38u}
-Xpb y b m vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.19u} ad={wp*0.34u} ps={wp+0.38u} pd={2*wp+0.68u}
-Cwm m vss 0.2f
-.ends puma_sample_nor2
-
 .subckt puma_sample a b trk vddd vss
 
 * fast break, delayed make
 * The gate closes about 3 ns after trk rises, after the DAC's park switch has let go of the bus.
-Xi1 trk t1 vddd vss puma_sample_inv  ; input buffer
-Xd1 t1 t2 vddd vss puma_sample_inv wn=0.3u wp=0.6u l=2.0u  ; long devices, delay flat over corners
-Xd2 t2 t1d vddd vss puma_sample_inv wn=0.3u wp=0.6u l=2.0u  ; as Xd1
-Xo1 t1 t1d en vddd vss puma_sample_nor2 wn=0.5u wp=2u  ; en rises late, falls at once
+Xi1 trk t1 vddd vss puma_inv  ; input buffer
+Xd1 t1 t2 vddd vss puma_inv wn=0.3u wp=0.6u l=2.0u  ; long devices, delay flat over corners
+Xd2 t2 t1d vddd vss puma_inv wn=0.3u wp=0.6u l=2.0u  ; as Xd1
+Xo1 t1 t1d en vddd vss puma_nor2 wn=0.5u wp=2u  ; en rises late, falls at once
 
 * gate drivers
-Xb1 en enb vddd vss puma_sample_inv wn=1u wp=2u  ; predriver
-Xbp en gp vddd vss puma_sample_inv wn=4u wp=8u  ; 0.45 pF of pmos gate
-Xbn enb gn vddd vss puma_sample_inv wn=5u wp=10u  ; 0.6 pF of nmos gate
+Xb1 en enb vddd vss puma_inv wn=1u wp=2u  ; predriver
+Xbp en gp vddd vss puma_inv wn=4u wp=8u  ; 0.45 pF of pmos gate
+Xbn enb gn vddd vss puma_inv wn=5u wp=10u  ; 0.6 pF of nmos gate
 
 * transmission gate
 * VTN + |VTP| is close to vddd at slow_cold, so mid-swing is the weak point. The nmos is

@@ -184,3 +184,69 @@ def test_command_line_exits_non_zero_on_bad_input(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "measure:" in result.stderr
+
+
+def test_channel_figures_skip_the_trim_cycle(tmp_path):
+    path = tmp_path / "trimmed.dat"
+    write(path, *record([75, 859, 32, 446, 1023, 33], [0.29, 0.711, 0.267, 0.489, 0.799, 0.2674]))
+    figures = measure.channel_figures(measure.read_waveforms(path), [0, 4, 0, 2, 6, 0], trim=1)
+    # the zero is the 0 pC after 4 pC (32), not the trim cycle (75)
+    assert figures["pedestal_code"] == 32
+    assert figures["codes_per_pc"] == pytest.approx((859 - 32) / 4)
+    assert figures["code_1"] == 75
+    assert figures["memory_lsb"] == pytest.approx(0.0004 / (0.55 / 1024), rel=1e-3)
+    assert figures["order_errors"] == 0
+
+
+def test_trim_cycle_takes_no_part_in_the_order(tmp_path):
+    path = tmp_path / "order.dat"
+    # a trim code above the 2 pC code is no order error
+    write(path, *record([700, 859, 32, 446, 1023, 33], [0.6, 0.711, 0.267, 0.489, 0.799, 0.267]))
+    figures = measure.channel_figures(measure.read_waveforms(path), [0, 4, 0, 2, 6, 0], trim=1)
+    assert figures["order_errors"] == 0
+    untrimmed = measure.channel_figures(measure.read_waveforms(path), [0, 4, 0, 2, 6, 0])
+    assert untrimmed["order_errors"] == 1
+
+
+def test_inject_compares_two_cycles_after_the_trim(tmp_path):
+    ideal = 4 / 9 * 0.5 / (0.55 / 1024)
+    path = tmp_path / "inject.dat"
+    write(path, *record([75, 33, 447], [0.29, 0.267, 0.489]))
+    figures = measure.inject_figures(measure.read_waveforms(path), [0.0, 0.0, 0.5], 4 / 9, trim=1)
+    assert figures["pedestal_code"] == 33
+    assert figures["error_lsb"] == pytest.approx(414 - ideal)
+    write(path, *record([75, 447, 33], [0.29, 0.489, 0.267]))
+    swapped = measure.inject_figures(measure.read_waveforms(path), [0.0, 0.5, 0.0], 4 / 9, trim=1)
+    assert swapped["pedestal_code"] == 33
+    assert swapped["error_lsb"] == pytest.approx(414 - ideal)
+
+
+def test_power_pedestal_after_the_trim(tmp_path):
+    path = tmp_path / "power.dat"
+    write(path, *record([75, 31], [0.29, 0.267]))
+    figures = measure.pedestal_figures(measure.read_waveforms(path), [0, 0], trim=1)
+    assert figures["pedestal_code"] == 31
+    assert figures["code_1"] == 75
+
+
+def test_trim_that_leaves_no_zero_cycle_fails(tmp_path):
+    path = tmp_path / "inject.dat"
+    write(path, *record([75, 447], [0.29, 0.489]))
+    waveforms = measure.read_waveforms(path)
+    with pytest.raises(measure.MeasureError, match="no zero test level after the trim"):
+        measure.inject_figures(waveforms, [0.0, 0.5], 4 / 9, trim=1)
+    with pytest.raises(measure.MeasureError, match="trim cycles leave no"):
+        measure.pedestal_figures(waveforms, [0, 0], trim=2)
+
+
+def test_command_line_reads_the_trim(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
+    path = tmp_path / "power.dat"
+    write(path, *record([75, 31], [0.29, 0.267]))
+    result = subprocess.run([sys.executable, script, "power", "--data", str(path), "--charges", "0,0", "--trim", "1"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "pedestal_code = 31" in result.stdout.splitlines()
+    garbled = subprocess.run([sys.executable, script, "power", "--data", str(path), "--charges", "0,0", "--trim", "one"],
+                             capture_output=True, text=True)
+    assert garbled.returncode != 0

@@ -7,10 +7,29 @@ import re
 import sys
 
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+TRAN = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(text):
+    """A SPICE time such as 1985n, 2e-6 or 1.5us, in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnum])?s?", text.lower())
+    if not match:
+        raise ValueError(f"not a time: {text}")
+    return float(match[1]) * (1e6 if match[2] == "meg" else SCALE.get(match[2], 1))
+
+
+def simulated_time(deck):
+    """Sum of the stop times of the deck's transients, or None when it runs none or one is not a number."""
+    try:
+        stops = [seconds(stop) for stop in TRAN.findall(deck)]
+    except ValueError:
+        return None
+    return sum(stops) if stops else None
 
 
 def bench_times(root):
-    """{bench: [seconds of each run]} and the run logs that give no time."""
+    """{bench: [(seconds, simulated seconds or None) of each run]} and the run logs that give no time."""
     times = collections.defaultdict(list)
     untimed = []
     for folder, _, files in os.walk(root):
@@ -22,8 +41,10 @@ def bench_times(root):
         bench = parts[parts.index("spec") + 1]
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             found = PATTERN.findall(handle.read())
+        with open(os.path.join(folder, "run.sp"), errors="replace") as handle:
+            simulated = simulated_time(handle.read())
         if found:
-            times[bench].append(sum(float(value) for value in found))
+            times[bench].append((sum(float(value) for value in found), simulated))
         else:
             untimed.append(folder)
     return times, untimed
@@ -37,11 +58,15 @@ def main(argv):
     if not times:
         print(f"cpu_time: no timed run under {argv[1]}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'runs':>5} {'longest s':>10} {'total s':>9}")
+    print(f"{'bench':<12} {'runs':>5} {'longest s':>10} {'total s':>9} {'s per us':>9}")
     for bench in sorted(times):
         runs = times[bench]
-        print(f"{bench:<12} {len(runs):>5} {max(runs):>10.1f} {sum(runs):>9.1f}")
-    total = sum(sum(runs) for runs in times.values())
+        longest = max(cpu for cpu, _ in runs)
+        total = sum(cpu for cpu, _ in runs)
+        transient = [cpu / (simulated * 1e6) for cpu, simulated in runs if simulated]
+        rate = f"{max(transient):>9.0f}" if transient else f"{'-':>9}"
+        print(f"{bench:<12} {len(runs):>5} {longest:>10.1f} {total:>9.1f} {rate}")
+    total = sum(cpu for runs in times.values() for cpu, _ in runs)
     print(f"all benches: {total / 60:.1f} core-minutes of analysis")
     for folder in untimed:
         print(f"no analysis time in {folder}/run.log")

@@ -19,16 +19,21 @@ def main(data, picture):
     time_ns = [t * 1e9 for t in measure.column(waveforms, "time")]
     output = measure.column(waveforms, "out")
 
-    for when, code in decoded:
-        print(f"sample at {when * 1e9:7.1f} ns: code {code}")
+    # the channel bench converts 0 pC in its first cycle to trim vpre
+    for index, (when, code) in enumerate(decoded):
+        role = " (trim)" if index == 0 else ""
+        print(f"sample at {when * 1e9:7.1f} ns: code {code}{role}")
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(8, 5.5))
     upper.plot(time_ns, output, linewidth=0.8)
     upper.axhline(measure.VREFN, color="grey", linestyle=":", linewidth=0.8)
     upper.axhline(measure.VREFP, color="grey", linestyle=":", linewidth=0.8)
     upper.set_ylabel("CSA output (V)")
-    upper.set_title("puma-charge channel at typical, 4, 0, 2, 6 and 0 pC")
-    lower.stem([when * 1e9 for when, _ in decoded], [code for _, code in decoded])
+    upper.set_title("puma-charge channel at typical, 0 pC for the trim, then 4, 0, 2, 6 and 0 pC")
+    trim, pulses = decoded[:1], decoded[1:]
+    lower.stem([when * 1e9 for when, _ in pulses], [code for _, code in pulses], label="pulses")
+    lower.stem([when * 1e9 for when, _ in trim], [code for _, code in trim], linefmt="C1-", markerfmt="C1s", label="trim")
+    lower.legend(loc="upper right", fontsize="small")
     lower.set_ylim(0, 1100)
     lower.set_ylabel("code of the sample")
     lower.set_xlabel("time (ns)")

@@ -1,0 +1,380 @@
+Run time
+========
+
+The whole-channel benches (inject, channel, adc and power) are transients of
+the channel on transistors: 483 PSP transistors in the blocks, the 1024 DAC
+units, each a kit cap_cmim with its own series resistor (2898 equations in
+all), and the logic, either in d_cosim or, in power, as 160 kit cells. This
+page shows where their time goes, which simulator settings they use, and
+how far the codes that CI judges depend on those settings.
+
+Every run named here was made with ``signoff sim signoff/puma.toml BENCH
+--corner CORNER --samples 0`` on a copy of commit 892d6bd (spice/ as
+committed there) carrying the benches of this page. The profiling decks
+differed from the committed ones only in printing ``rusage all`` instead of
+``rusage time`` and in writing the raw time points once before linearize.
+The machine's 8 cores were shared with other simulations (load average 5
+to 11), which stretched the CPU time of one Newton iteration from 3.6 ms to
+5.9 ms between runs. Iteration counts do not depend on the load, so
+settings are compared on them, and CPU seconds are given as measured.
+
+Where the time goes
+-------------------
+
+ngspice's own account (``rusage all``) of inject at typical puts 85 % of the
+analysis into the matrix load, which is device evaluation at every Newton
+iteration. Matrix factor and solve take 6 % and 2 %. The 1024 DAC units are
+linear and only enlarge the matrix, so they cost little. The time follows
+the number of Newton iterations, three or a little more per time point.
+
+Three things set the time points:
+
+- Any circuit with XSPICE A devices gets trtol = 1 instead of 7 (the log says
+  "Reducing trtol to 1 for xspice 'A' devices"), which makes the local
+  truncation error check seven times tighter everywhere.
+- Without a step limit in its tran line ngspice never steps further than
+  tstep, 0.1 ns here, so every quiet tick of reset and amplification costs
+  96 points.
+- The ten conversion ticks hold more than half of the points, in two bursts
+  a tick: the DAC bit switching 0.5 to 1 ns after the rising clock edge and
+  the comparator's regeneration after the falling edge. These are the points
+  that decide the codes.
+
+Time points per tick of inject at typical, from the raw time points:
+
+==========================  ===========  ==================  ================
+Settings                    Conversion   Reset and tracking  Amplification
+                            (1 to 10)    (0, 11 to 15)       (16 to 31)
+==========================  ===========  ==================  ================
+as committed                308          175                 101
+0.5 ns step limit           268          121                 41
+==========================  ===========  ==================  ================
+
+With the 0.5 ns limit the quiet ticks are held by the two clock edges of
+every tick, so a larger limit gains little more.
+
+Settings
+--------
+
+The converting benches and power now step up to 0.5 ns (``tran 0.1n STOP 0
+0.5n``) and keep everything else as signoff/puma.toml sets it: method=gear,
+ngspice's reltol of 1e-3, and trtol of 1 for the benches with d_cosim. The
+[spice] section is unchanged.
+
+Inject at typical with each setting tried. Zero and half are the first 0 pC
+code after the trim and the half-scale code. The trim code was 73 in every
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 9 13 10 10
+
+   * - Settings
+     - Time points (rejected)
+     - Newton iterations
+     - CPU s
+     - Zero, half
+     - error_lsb
+     - Zero sample (V)
+   * - as committed
+     - 23753 (4043)
+     - 70394
+     - 377
+     - 32, 444
+     - -1.62
+     - 0.264665
+   * - 0.5 ns step limit (chosen)
+     - 18071 (4146)
+     - 59922
+     - 331
+     - 32, 444
+     - -1.62
+     - 0.264672
+   * - set xtrtol=7
+     - 16389 (1713)
+     - 48245
+     - 279
+     - 33, 445
+     - -1.62
+     - 0.264719
+   * - set xtrtol=7, 0.5 ns
+     - 10462 (2078)
+     - 37946
+     - 221
+     - 30, 444
+     - +0.38
+     - 0.264770
+   * - method=trap, 0.5 ns
+     - 13835 (2904)
+     - 46430
+     - 265
+     - 33, 444
+     - -2.62
+     - 0.264664
+   * - set xtrtol=7, reltol=1e-4, 0.5 ns
+     - 20121 (4754)
+     - 71813
+     - 422
+     - 32, 444
+     - -1.62
+     - 0.264662
+   * - reltol=1e-4, 50 ps step limit
+     - 47110 (7846)
+     - 133104
+     - 785
+     - 32, 444
+     - -1.62
+     - 0.264647
+
+Every setting sampled the same levels to within 0.13 mV (0.25 LSB), yet the
+looser ones moved the zero code by up to 2 and the figure by up to 2 LSB,
+two thirds of the inject row's limit of 3 LSB. With trap the zero sample was
+equal to the committed one to 1 uV and still converted to 33 instead of 32,
+so the conversion itself (the DAC switching and the comparator's
+regeneration) carries the numerical error, and this sample lies close to
+the decision level between 32 and 33. The deck of inject before the trim
+cycle was added (750 ns, runs at typical on the same copy) showed the same: 51664 iterations and
+codes 73 and 485 as committed, 34814 and 73, 486 with xtrtol=7, 27094 and
+72, 483 with xtrtol=7 and a 1 ns limit, and 29076 and 72, 486 with
+xtrtol=7 and method=trap.
+
+So only the step limit is taken. It saves 15 % of the iterations of inject
+and 16 % of those of channel, and it gave the committed settings' codes in
+every run where both were made (inject at typical and fast_hot, channel at
+typical). We stay above the 100 CPU-seconds per
+simulated microsecond that we aimed for, because the rest of the saving
+needs the looser truncation error check, which the converter's codes do not
+allow yet.
+
+Convergence of the codes
+------------------------
+
+Each converting bench ran once at the chosen settings and once at clearly
+tighter ones, at typical and at fast_hot. The tighter settings are reltol of
+1e-4 (ten times tighter), trtol of 1 and the default step limit of 0.1 ns
+(five times tighter). For inject at typical the reference is the still
+tighter run with a 50 ps step limit from the table above. A first reference
+with reltol of 1e-5 and a 50 ps limit had not reached 440 ns of inject after
+9 CPU-minutes and was stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 12 22 30 18
+
+   * - Bench
+     - Corner
+     - Settings
+     - Codes
+     - Sampled levels (V)
+     - Figures
+   * - inject
+     - typical
+     - as committed
+     - 73, 32, 444
+     - 0.286653, 0.264665, 0.486628
+     - error_lsb -1.618
+   * - inject
+     - typical
+     - chosen
+     - 73, 32, 444
+     - 0.286659, 0.264672, 0.486630
+     - error_lsb -1.618
+   * - inject
+     - typical
+     - reference, 50 ps
+     - 73, 32, 444
+     - 0.286635, 0.264647, 0.486610
+     - error_lsb -1.618
+   * - inject
+     - fast_hot
+     - as committed
+     - 78, 33, 444
+     - 0.288741, 0.264110, 0.485787
+     - error_lsb -2.618
+   * - inject
+     - fast_hot
+     - chosen
+     - 78, 33, 444
+     - 0.288750, 0.264120, 0.485798
+     - error_lsb -2.618
+   * - inject
+     - fast_hot
+     - reference
+     - 78, 32, 444
+     - 0.288733, 0.264103, 0.485781
+     - error_lsb -1.618
+   * - channel
+     - typical
+     - as committed
+     - 73, 858, 32, 445, 1023, 32
+     - 0.286653, 0.708734, 0.264682, 0.486707, 0.925440, 0.264689
+     - gain_error_pct -0.1782, memory_lsb 0.014, order_errors 0
+   * - channel
+     - typical
+     - chosen
+     - 73, 858, 32, 445, 1023, 32
+     - 0.286671, 0.708845, 0.264689, 0.486794, 0.925560, 0.264711
+     - gain_error_pct -0.1782, memory_lsb 0.042, order_errors 0
+   * - channel
+     - typical
+     - reference
+     - 73, 858, 32, 444, 1023, 32
+     - 0.286634, 0.708711, 0.264662, 0.486686, 0.925425, 0.264668
+     - gain_error_pct -0.1782, memory_lsb 0.013, order_errors 0
+   * - channel
+     - fast_hot
+     - chosen
+     - 78, 950, 33, 490, 1023, 33
+     - 0.288749, 0.756780, 0.264106, 0.510439, 1.002310, 0.264109
+     - gain_error_pct 10.82, memory_lsb 0.005, order_errors 0
+   * - channel
+     - fast_hot
+     - reference
+     - 78, 949, 32, 489, 1023, 32
+     - 0.288732, 0.756708, 0.264089, 0.510387, 1.002220, 0.264086
+     - gain_error_pct 10.82, memory_lsb 0.005, order_errors 0
+   * - adc
+     - typical
+     - chosen
+     - 260, 260, 515, 516, 772, 772
+     - (input from the bench)
+     - code_errors 6
+   * - adc
+     - typical
+     - reference
+     - 260, 260, 515, 516, 772, 772
+     - (input from the bench)
+     - code_errors 6
+   * - adc
+     - fast_hot
+     - chosen
+     - 261, 261, 516, 517, 773, 774
+     - (input from the bench)
+     - code_errors 6
+   * - adc
+     - fast_hot
+     - reference
+     - 261, 261, 516, 517, 773, 773
+     - (input from the bench)
+     - code_errors 6
+
+At typical the chosen settings give the reference's codes in inject and adc,
+and in channel every code but that of 2 pC (445 against 444), which CI uses
+only in the order check. The committed settings give 445 there as well. The
+sampled levels of channel move by up to 0.13 mV (0.25 LSB) against the
+reference, and memory_lsb by 0.03 LSB, far inside its limit of 0.5 LSB.
+
+At fast_hot the reference converts the 0 pC samples to 32, while both the
+chosen and the committed settings give 33 in inject (78, 33, 444 in either
+run), with samples within 20 uV of the reference's. So inject's figure at
+fast_hot is -2.62 LSB with the benches' own settings against -1.62 LSB
+converged. This error comes with reltol of 1e-3, not with the step limit,
+and it leaves 0.38 LSB to the row's limit of -3 LSB. In channel every
+unclipped code after the trim is one higher than the reference (33, 950, 490
+against 32, 949, 489), which leaves gain_error_pct, order_errors and
+memory_lsb as they are. In adc at
+fast_hot the last code is 774 against 773, and code_errors stays at 6 (the
+row is open for the converter's offset). A run with xtrtol=7, reltol of 1e-4
+and the 0.5 ns limit also gave 33 for the 0 pC sample of inject at fast_hot.
+
+Run time of each bench
+----------------------
+
+The benches took these times at the chosen settings, and at the committed
+ones where they were run (inject at both corners, channel at typical). Power
+runs 160 kit cells of logic instead of d_cosim, which costs 31 ms an
+iteration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 10 12 12 14
+
+   * - Bench
+     - Corner
+     - Settings
+     - CPU s
+     - CPU s per us
+     - Newton iterations
+     - Iterations per us
+   * - inject
+     - typical
+     - as committed
+     - 377
+     - 356
+     - 70394
+     - 66.4 k
+   * - inject
+     - typical
+     - chosen
+     - 331
+     - 312
+     - 59922
+     - 56.5 k
+   * - inject
+     - fast_hot
+     - as committed
+     - 368
+     - 347
+     - 72338
+     - 68.2 k
+   * - inject
+     - fast_hot
+     - chosen
+     - 294
+     - 278
+     - 60072
+     - 56.7 k
+   * - channel
+     - typical
+     - as committed
+     - 721
+     - 363
+     - 127033
+     - 64.0 k
+   * - channel
+     - typical
+     - chosen
+     - 528
+     - 266
+     - 106712
+     - 53.8 k
+   * - channel
+     - fast_hot
+     - chosen
+     - 503
+     - 254
+     - 106903
+     - 53.9 k
+   * - adc
+     - typical
+     - chosen
+     - 379
+     - 191
+     - 98774
+     - 49.8 k
+   * - adc
+     - fast_hot
+     - chosen
+     - 371
+     - 187
+     - 98409
+     - 49.6 k
+   * - power
+     - typical
+     - chosen
+     - 1232
+     - 1311
+     - 40115
+     - 42.7 k
+
+In the sign-off run of the README (commit cc573f5, old benches) inject took
+up to 183 s for 0.75 us (244 s per us), channel 344 s for 1.675 us (205 s
+per us), adc 267 s for 1.985 us (135 s per us) and power 381 s for 0.325 us.
+The trim cycle makes inject 1.06 us, channel 1.985 us and power 0.94 us long,
+so with the step limit inject needs 16 % more iterations than its old deck
+(59922 against 51664 at typical). Channel needs about as many as its old,
+shorter deck did, judged from the committed settings' iterations per
+microsecond, and power takes about three times its old time. We have not
+run the whole of CI with these benches. Scaled from that sign-off run (141 CPU-minutes), the 34 inject
+runs and power add an estimated 25 CPU-minutes, which puts CI near its
+budget of 25 minutes on 8 cores.

@@ -1,0 +1,95 @@
+Tester procedure
+================
+
+A production tester checks every channel with no particle source. It drives
+clk, rst_n, sync, test, vpre and vtest, reads code9 to code0 while valid is
+high, and can measure the pad voltage. The references vrefp, vrefn and vcm
+and the bias current come from the ASIC's own buffers.
+
+Step 1: pedestal trim
+---------------------
+
+The precharger starts every amplification below the CSA's reset level, so
+that 0 pC converts to code 32 (the start level vrefn + 32 LSB = 0.2671875 V).
+How far below depends on vpre, which the tester trims for each channel. We
+trim from the code of a 0 pC cycle, because that code includes everything
+that sets the start level: the CSA's reset level, the charge that the reset
+switch leaves on the input when it opens, the detector capacitance and the
+converter's own offset.
+
+The tester proceeds as follows, with test at 0 (or in test mode with vtest at
+0 V) and no charge on the pad.
+
+1. Measure the pad voltage while the channel is in reset (rst_n low). This is
+   the CSA's reset level Vbase, about 0.44 V at typical.
+2. Set the first guess, vpre = (Vbase - 0.2671875 V) * CF / Cinj, with
+   CF / Cinj = 9 / 4. At typical this gives 0.398 V.
+3. Release rst_n and read the first code. It belongs to cycle 0 and comes
+   with valid in tick 11 of cycle 1.
+4. Correct vpre by the code's distance from 32:
+
+   vpre = vpre + (code - 32) * LSB * CF / Cinj,
+
+   with LSB = 0.55 V / 1024, so one code moves vpre by 1.21 mV. A code above
+   32 means that the start level is too high, and a larger vpre pushes it
+   down.
+5. Convert another 0 pC cycle and read its code, the pedestal. It must lie
+   within 2 codes of 32.
+
+vpre must change while the reset switch is closed (ticks 0 to 15). The plate
+sits at vss (or vtest) then and steps to vpre at tick 16, so the new value
+takes effect from the next amplification. A change during ticks 16 to 31
+moves the plate while the CSA integrates, which puts a false charge into that
+cycle, so its code must be discarded. In the benches the code of cycle 0 is
+read at 440 ns (tick 11 of cycle 1, after the code is out at 425.5 ns) and
+vpre changes at once, so cycle 1 is already trimmed.
+
+Repeating the step
+~~~~~~~~~~~~~~~~~~
+
+The tester repeats steps 3 and 4 in these cases:
+
+- The code is clipped at 0 or 1023. Such a code gives only the sign of the
+  error, so the tester moves vpre by (code - 32) LSB * CF / Cinj as usual
+  (at least 38.7 mV down at code 0), keeps it within the pin range, and
+  converts again until a code lies between 1 and 1022.
+- The pedestal of step 5 lies more than 2 codes from 32. The correction
+  assumes the drawn CF / Cinj and a gain of exactly Cinj / CF from vpre to
+  the start level, so a large first error can leave a residue of a code or
+  so. One more correction from the pedestal removes it.
+
+A channel whose pedestal is still more than 2 codes from 32 after three
+corrections fails. The noise of one code is about 0.13 LSB rms (ENC of
+3831 e at fast_hot, the worst corner of the enc bench), so a single code is
+enough. A tester that wants a fractional pedestal averages 8 codes.
+
+The benches trim in the same way (bench/trim.inc). Every converting bench
+with a CSA converts 0 pC in cycle 0 and prints the code that the trim saw
+(trim_code), the trimmed vpre (vpre_v) and the first 0 pC code after the
+trim (pedestal_code). The benches have no second correction, and a clipped
+trim code voids their run. How often the tester must trim again as the chip
+warms up is not known yet (the drift runs are still open).
+
+Trim results
+~~~~~~~~~~~~
+
+=======  ========  =====  ===========  ========  ========  =====================
+Bench    Corner    First  First guess  Trimmed   Pedestal  Figure
+                   code   vpre (V)     vpre (V)  code
+=======  ========  =====  ===========  ========  ========  =====================
+inject   typical   73     0.3979       0.4474    32        error_lsb -1.62
+inject   fast_hot  78     0.1859       0.2415    33        error_lsb -2.62
+channel  typical   73     0.3979       0.4474    32        gain_error_pct -0.18
+channel  fast_hot  78     0.1859       0.2415    33        gain_error_pct 10.82
+power    typical   71     0.3979       0.4450    33        power_mw 2.264
+=======  ========  =====  ===========  ========  ========  =====================
+
+These come from ``signoff sim signoff/puma.toml BENCH --corner CORNER
+--samples 0`` with the settings of doc/run_time.rst, on a copy of commit
+892d6bd (spice/ as committed there) carrying these benches. Without the code
+step the pedestal sat at the first code, 71 to 78. The pedestal lands on 32
+or 33 because the trim moves the start level by whole codes, so the 0 pC
+sample keeps the place within its code that the first sample had. At
+fast_hot the 0 pC code is 32 with tighter simulator tolerances and 33 with
+the benches' own (doc/run_time.rst). Power, with the logic as kit cells,
+saw a first code of 71 where the benches with d_cosim saw 73.
