@@ -92,9 +92,11 @@ PACKAGE_CORNERS := slow_cold fast_hot
 
 package: build
 	mkdir -p build/outside_package
+	sed 's#^\.include bench/sources.inc#&\n.param ref_package=1#' bench/adc.sp > build/outside_package/adc.sp
+	sed 's#^deck = "bench/adc.sp"#deck = "build/outside_package/adc.sp"#' signoff/puma.toml > build/outside_package/puma.toml
 	for corner in $(PACKAGE_CORNERS); do \
 		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
-		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --at ref_package=1 --out build/outside_package/package-$$corner | grep "^adc" ; \
+		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
 	done
 
 # tests of the project's own code: measurement, trim and the logic's testbench

@@ -19,11 +19,11 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * vpre as the typical trim left it; make drift passes the trimmed value with --at
-.param vpre_fixed=0.4474
-.csparam vpre_v={vpre_fixed}
+.param vpre_fixed=0.3846
+.csparam vpre_fixed_v={vpre_fixed}
 
 .control
-alter vvpre dc = vpre_v
+alter vvpre dc = vpre_fixed_v
 tran 0.1n 750n 0 0.5n
 
 * CSA output at the sample instants, tick 0 of cycles 1 and 2
@@ -40,6 +40,7 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let code_2 = 2 * code_2 + (v(code$bit)[7480] gt high)
 end
 let pedestal_code = code_2
+let vpre_v = vpre_fixed_v
 print vpre_v code_1 code_2 pedestal_code
 rusage time
 .endc

@@ -199,13 +199,6 @@ def inject_figures(waveforms, vtest_levels, cinj_over_cf, trim=0):
     return figures
 
 
-def pedestal_figures(waveforms, charges_pc, trim=0):
-    codes, _, figures = sampled_codes(waveforms, len(charges_pc), "charges")
-    measured = after_trim(charges_pc, trim, "charges")
-    _, figures["pedestal_code"] = pedestal(codes, charges_pc, measured, "charge")
-    return figures
-
-
 def adc_figures(waveforms, inputs_v):
     decoded = decode_codes(waveforms)
     if len(decoded) != len(inputs_v):
@@ -239,7 +232,7 @@ def numbers(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["channel", "inject", "power", "adc"])
+    parser.add_argument("bench", choices=["channel", "inject", "adc"])
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--charges", type=numbers, help="pC of each pulse, in order")
     parser.add_argument("--vtest", type=numbers, help="vtest of each test cycle, in order")
@@ -255,10 +248,6 @@ def main(argv=None):
             if not args.charges:
                 raise MeasureError("--charges is needed")
             figures = channel_figures(waveforms, args.charges, args.trim)
-        elif args.bench == "power":
-            if not args.charges:
-                raise MeasureError("--charges is needed")
-            figures = pedestal_figures(waveforms, args.charges, args.trim)
         elif args.bench == "inject":
             if not args.vtest or args.ratio is None:
                 raise MeasureError("--vtest and --ratio are needed")

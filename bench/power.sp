@@ -8,9 +8,8 @@ rvtest vtest_source vtest 10
 vtestmode test_source 0 0
 rtestmode test_source test 50
 
-* cycles 0 and 1 amplify 0 pC, cycle 0 for the trim and cycle 1 for the pedestal;
-* cycle 2 converts the pedestal and amplifies 2 pC
-.param tp0={t0+2*cycle+16*tclk+4n}
+* cycle 0 converts the reset sample and amplifies 2 pC
+.param tp0={t0+16*tclk+4n}
 cpad in 0 40p
 ipad in 0 pwl(0 0 {tp0} 0 {tp0+1n} 0.2m {tp0+10n} 0.2m {tp0+11n} 0)
 
@@ -31,15 +30,14 @@ vlogic_d vddd vddd_logic 0
 .save v(in) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vpre_source) v(vtest_source) v(ibias)
 + i(vsupply_a) i(vsupply_d) i(vvrefp) i(vvrefn) i(vvcm) i(vvpre) i(vvtest)
 + i(vcsa_a) i(vcsa_d) i(vinjector_d) i(vsample_d) i(vdac_d) i(vcomparator_a) i(vcomparator_d) i(vlogic_d)
-+ v(clk) v(valid) v(xchannel.out)
-+ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-* mean power of every supply and reference pin over cycle 2, from tick 0 (627.625 ns) for 308 ns
+* mean power of every supply and reference pin over cycle 0, from tick 0 (11.625 ns)
+* for 308 ns; vpre keeps the operating point's guess, since the pedestal does not
+* move the power, and with the logic as kit cells each cycle costs about 7 CPU-minutes
 * (steps up to 0.5 ns, not the default 0.1 ns tstep: doc/run_time.rst)
 .control
-set code_trim
 stop when time > 1n
-tran 0.1n 940n 0 0.5n
+tran 0.1n 325n 0 0.5n
 .endc
 .include bench/trim.inc
 .control
@@ -47,10 +45,10 @@ let pin_vdda = -v(vdda) * i(vsupply_a)
 let pin_vddd = -v(vddd) * i(vsupply_d)
 let pin_refs = -v(vrefp_source) * i(vvrefp) - v(vrefn_source) * i(vvrefn) - v(vcm_source) * i(vvcm)
 let pin_levels = -v(vpre_source) * i(vvpre) - v(vtest_source) * i(vvtest) + v(ibias) * 10u
-meas tran p_vdda avg pin_vdda from=627.625n to=935.625n
-meas tran p_vddd avg pin_vddd from=627.625n to=935.625n
-meas tran p_refs avg pin_refs from=627.625n to=935.625n
-meas tran p_levels avg pin_levels from=627.625n to=935.625n
+meas tran p_vdda avg pin_vdda from=11.625n to=319.625n
+meas tran p_vddd avg pin_vddd from=11.625n to=319.625n
+meas tran p_refs avg pin_refs from=11.625n to=319.625n
+meas tran p_levels avg pin_levels from=11.625n to=319.625n
 let power_mw = 1e3 * (p_vdda + p_vddd + p_refs + p_levels)
 let vdda_mw = 1e3 * p_vdda
 let vddd_mw = 1e3 * p_vddd
@@ -64,12 +62,12 @@ let pin_sample = v(vddd) * i(vsample_d)
 let pin_dac = v(vddd) * i(vdac_d)
 let pin_comparator = v(vdda) * i(vcomparator_a) + v(vddd) * i(vcomparator_d)
 let pin_logic = v(vddd) * i(vlogic_d)
-meas tran p_csa avg pin_csa from=627.625n to=935.625n
-meas tran p_injector avg pin_injector from=627.625n to=935.625n
-meas tran p_sample avg pin_sample from=627.625n to=935.625n
-meas tran p_dac avg pin_dac from=627.625n to=935.625n
-meas tran p_comparator avg pin_comparator from=627.625n to=935.625n
-meas tran p_logic avg pin_logic from=627.625n to=935.625n
+meas tran p_csa avg pin_csa from=11.625n to=319.625n
+meas tran p_injector avg pin_injector from=11.625n to=319.625n
+meas tran p_sample avg pin_sample from=11.625n to=319.625n
+meas tran p_dac avg pin_dac from=11.625n to=319.625n
+meas tran p_comparator avg pin_comparator from=11.625n to=319.625n
+meas tran p_logic avg pin_logic from=11.625n to=319.625n
 let csa_mw = 1e3 * p_csa
 let injector_mw = 1e3 * p_injector
 let sample_mw = 1e3 * p_sample
@@ -77,11 +75,6 @@ let dac_mw = 1e3 * p_dac
 let comparator_mw = 1e3 * p_comparator
 let logic_mw = 1e3 * p_logic
 print csa_mw injector_mw sample_mw dac_mw comparator_mw logic_mw
-linearize v(clk) v(valid) v(vddd) v(xchannel.out) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let out = v(xchannel.out)
-set wr_singlescale
-set wr_vecnames
-wrdata power.dat v(clk) v(valid) v(vddd) out v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 rusage time
 .endc
 .end

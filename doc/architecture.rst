@@ -135,8 +135,9 @@ DAC
   are scaled by weight (MSB: 192 um PMOS to vrefp, 48 um NMOS to vrefn). Each
   side turns off at once and on after a long-channel delay, which gives at
   least 1.1 ns of break-before-make at fast_hot. The references pass an rsil
-  damping resistor of about 1.6 ohm and 2.4 pF of MIM decoupling inside the
-  block. A trial settles to within 0.03 LSB at the strobe at slow_cold.
+  damping resistor of about 1.6 ohm and 22 pF of MIM decoupling inside the
+  block, which keeps the comparator's kickback, returning through the plates,
+  from moving the references with the code. A trial settles to within 0.03 LSB at the strobe at slow_cold.
 
 Comparator
   A StrongARM with 384/0.13 um inputs and 2 pF integration capacitors, a

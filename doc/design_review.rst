@@ -140,10 +140,14 @@ pass.
        charge at release, so the pedestal sat at codes 70 to 78 instead of
        32, and it can't see the detector's capacitance.
      - medium
-     - The converting benches trim as the tester does: a 0 pC cycle is
+     - The channel bench trims as the tester does: a 0 pC cycle is
        converted and vpre is corrected by the code's distance from 32 within
-       the same transient (doc/tester_procedure.rst).
-     - channel, inject and power print trim_code, vpre_v and pedestal_code.
+       the same transient (doc/tester_procedure.rst). inject and power keep
+       the first guess, because their figures don't depend on the pedestal
+       and a trim cycle would add about 50 CPU-minutes to CI
+       (doc/run_time.rst).
+     - channel prints trim_code, vpre_v and pedestal_code at every corner;
+       inject prints its 0 pC code as pedestal_code.
    * - L3
      - The converter's error changes with the code (+4.7, +3.4 and +4.0 LSB
        at 0, 2 and 4 pC at typical), an end-point INL of about 1 LSB that a

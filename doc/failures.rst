@@ -232,6 +232,20 @@ Attempt 3c: hard top-switch turn-off
   channel but the adc row counts. The sample bench is unchanged (0.127 LSB
   at slow_cold), and enc gives 3830 e at fast_hot and 3820 e at slow_hot,
   as before.
+  These runs had the comparator's earlier 128/0.26 um inputs. The wider pair
+  that the noise work brought in kicks back harder, and the README gives the
+  adc codes that it leaves.
+
+Attempt 3d: reference decoupling
+  With the 384/0.13 um comparator pair, inject at fast_hot gave -4.62 LSB
+  (limit 3), codes 100 and 509: the kickback, returning through the plates
+  and the references, moves codes near 100 against codes near 500 by about
+  2 LSB more than it did with the old pair. With 22 pF instead of 2.4 pF on
+  each reference inside puma_dac, inject at fast_hot gave -2.62 LSB (codes
+  96 and 507) and the adc codes at fast_hot read 26 to 27 LSB high at every
+  input, against 28 to 30 before. The constant part is the comparator's
+  offset in the converter, which the pedestal trim absorbs and the adc row
+  counts.
 
 Run time
 --------

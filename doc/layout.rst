@@ -141,3 +141,164 @@ enc, fast_hot               4554 e                4554 e
 Both enc runs printed enc_e, but ngspice then reported a missing vector in the
 bench's comparator lines (comparator_window_ns), which voids a run, so signoff
 judged no enc figure and the values above are read from the runs' logs.
+
+CSA core
+--------
+
+.. image:: layout_puma_csa_core.png
+
+The core is drawn as two rows, 530 um by 156 um (82,640 um\ :sup:`2`). The
+upper row holds the signal path from the input to the PMOS cascode, and the
+lower row holds the bias, the two boosters, the load source and the NMOS
+cascode. The two rows meet at the right-hand end, where fold and out cross
+from one row to the other, so both nets stay short. The output load capacitors
+are not part of the core and stay in the schematic of puma_csa.
+
+Floorplan
+~~~~~~~~~
+
+Both rows are drawn from left to right in this order:
+
+=====  ================================  ===============================================
+Row    Group                             Devices
+=====  ================================  ===============================================
+upper  Reset driver and switch           XMIP, XMIN, XMGP, XMGN, XMR, XRR
+upper  Feedback capacitor                XCF1, XCF2
+upper  Input device and its cascode      XM1 (first half), XM1C, XM1 (second half)
+upper  Gate filters                      XRICF, XCICF, XRPF, XCPF
+upper  Folding source and PMOS cascode   XMF, XMCF
+lower  PMOS mirrors from pb              XMPB0, XMPB1, XMPB2, XMBK1, XMBK2
+lower  References                        XRFR, XRMR, XMNB5, XRIC
+lower  NMOS mirrors from ibias           XMNB0, XMNB1, XMNB4, XMTT, XMTK, XMBT
+lower  Bottom booster                    XMBS1, XMBS2, XRBF, XCBF, XMBN1, XMBN2, XMBP1, XMBP2
+lower  Load source and NMOS cascode      XRNF, XCNF, XML, XMCL
+lower  Top booster                       XRFRF, XCFRF, XMTA, XMTB, XMTPA, XMTPB, XCTC, XMTS
+=====  ================================  ===============================================
+
+Each row has its own channel of Metal3 tracks below it, wired as in the
+injector. A net that both rows use has a Metal4 column beside the rows that
+joins its two tracks: fold, out, pcd, vss and vdda on the right, and pb and
+icr on the left, where their mirrors are. The ports are labelled on Metal3 at
+the left ends of their tracks.
+
+The long rhigh filter resistors are folded into straight strips in one guard
+ring, joined in series on Metal2 at alternate ends: 800 um as 15 strips of
+53.335 um (XRPF, XRNF), and 600 um as 11 strips of 54.545 um (XRICF, XRFRF,
+XRBF). XRFR (85 um) and XRIC (100 um) are three rppd strips each. No resistor
+is bent. LVS merges series resistors, so the schematic keeps one resistor for
+each, and every drawn total is within 0.01 % of its schematic length.
+
+Every drain and source strip of the core has one Via1 at its lower end, and
+its Metal2 stub leaves from there. The generator's own strip vias are turned
+off, so that no Metal2 runs along a strip next to the strips of the other
+terminal. This took the coupling from fold to out along XMCF from 228 fF to
+131 fF. The injector keeps the generator's vias.
+
+In the upper row the in track is the second from the top, right under fold,
+so that the reset switch's stubs to in stay short and run beside its swm
+stubs for only a few microns.
+
+Matching
+~~~~~~~~
+
+===========================  ===================================================================
+Devices                      Arrangement
+===========================  ===================================================================
+XM1 and XM1C                 XM1 in two halves of 30 fingers on either side of XM1C, so both
+                             share one centroid
+NMOS mirrors from ibias      15 single-finger cells, all with L = 2 um and the same orientation,
+                             in the order TK BT TT NB1 TK BT NB4 NB0 TT BT TK NB1 TT BT TK
+PMOS mirrors from pb         five single-finger cells in the order PB1 BK1 PB0 BK2 PB2
+CF                           two 54.72 um halves side by side, mirrored about the gap between
+                             them, with their bottom-plate vias on the outer edges
+Booster pairs                XMTA and XMTB, XMTPA and XMTPB, XMBN1 and XMBN2, XMBP1 and XMBP2
+                             side by side in the same orientation
+===========================  ===================================================================
+
+The diodes (XMNB0 and XMPB0) sit in the middle of their mirrors. Every finger
+keeps the schematic's finger width, which is why XMTT's fingers are 22.235 um
+among the 13.3 um ones, and XMPB0 and XMBK1 are single 10 um fingers among
+5 um ones. Two 5 um fingers for XMPB0 and XMBK1 pass LVS too, but the model's
+width terms then move the bias (the baseline at slow_hot by 1 mV). Note that
+every cell has its own guard ring, so the mirrors are interdigitated cell by
+cell rather than finger by finger in one diffusion. This costs area but gives
+every finger the same surroundings.
+
+What the extraction adds
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic carried 314 fF of estimated wire loads (cw\_ capacitors), which
+are removed now that the extraction supplies them. The extracted netlist holds
+2517 fF of wiring, 1879 fF of it to vss, vdda and vddd and 638 fF between signal
+nets. This includes the metal over the source and drain strips of the
+multi-finger devices, which the device models leave out.
+
+=======  =========  ================  ================
+Net      Estimated  Extracted to the  Extracted in all
+                    supplies
+=======  =========  ================  ================
+in       40 fF      61 fF             90 fF
+out      60 fF      157 fF            356 fF
+fold     30 fF      84 fF             275 fF
+drn      15 fF      171 fF            198 fF
+mid      30 fF      44 fF             107 fF
+pcd      15 fF      110 fF            177 fF
+ncd      15 fF      16 fF             60 fF
+pbf      10 fF      114 fF            138 fF
+nbf      10 fF      157 fF            194 fF
+ibias    10 fF      105 fF            151 fF
+=======  =========  ================  ================
+
+The largest coupling is 131 fF between fold and out, most of it along the 80
+interleaved strips of the PMOS cascode XMCF. It lies across the cascode, in
+the direction that the signal flows. The drain strips of XM1 next to its
+source strips give drn most of its 171 fF to vss.
+
+Two couplings act as extra feedback capacitance, because they join in to
+nodes that follow out during amplification: 10.2 fF from in to out, almost
+all of it the fringe that Magic extracts between the plates of each CF half
+(5.5 fF for a lone 54.72 um cap_cmim), and 8.0 fF from in to swm, along the
+reset switch. Together they add 0.2 % to CF and take the same share off the
+injected gain. With the generator's strip vias, and in lower in the channel,
+they were 26.5 fF.
+
+Checks
+~~~~~~
+
+Every figure in this section comes from runs on 2026-12-22 at commit 5b4cb42.
+``signoff run signoff/puma_csa.toml`` ended SIGNOFF PASS, with these results:
+
+=====================  ==============================================================
+Check                  Result
+=====================  ==============================================================
+drc                    no violation in the kit's KLayout deck
+lvs                    51 devices and 7 ports match
+pex                    2517 fF of wiring, 82,641 um\ :sup:`2` of cell
+faults                 injector_switch_width caught by lvs (XMSG drawn 20 um wide)
+stability (typical)    67.4 deg
+stability (slow_cold)  71.6 deg
+stability (slow_hot)   68.9 deg
+stability (fast_hot)   63.0 deg
+=====================  ==============================================================
+
+The channel's benches were run on the extracted core through its layout key
+in signoff/puma.toml (``signoff sim signoff/puma.toml BENCH --corner CORNER
+--samples 0``), and again with the layout key taken away and the schematic
+with its estimated loads, both times at the same commit:
+
+============================  ================  ==========  ==========
+Figure                        Limit             Schematic   Extracted
+============================  ================  ==========  ==========
+stability, fast_hot           at least 60 deg   63.08 deg   63.03 deg
+settle, slow_hot              at most 0.5 LSB   0.021 LSB   0.029 LSB
+enc, fast_hot                 at most 4000 e    3983 e      3995 e
+enc, slow_hot                 at most 4000 e    3902 e      3920 e
+inject error, typical         within 3 LSB      -1.62 LSB   -1.62 LSB
+sampled 2 pC step, typical                      222.18 mV   221.62 mV
+============================  ================  ==========  ==========
+
+The injected step is 0.56 mV (0.25 %, about 1 LSB) smaller on the extracted
+core, mostly because of the 0.2 % of extra feedback capacitance above. The
+inject error counts whole codes, and here the pedestal and the half-scale
+code both moved down by one (33 and 445 on the schematic, 32 and 444
+extracted). Note that enc at fast_hot is left 5 e under its limit.

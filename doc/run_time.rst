@@ -370,11 +370,14 @@ iteration.
 In the sign-off run of the README (commit cc573f5, old benches) inject took
 up to 183 s for 0.75 us (244 s per us), channel 344 s for 1.675 us (205 s
 per us), adc 267 s for 1.985 us (135 s per us) and power 381 s for 0.325 us.
-The trim cycle makes inject 1.06 us, channel 1.985 us and power 0.94 us long,
-so with the step limit inject needs 16 % more iterations than its old deck
-(59922 against 51664 at typical). Channel needs about as many as its old,
-shorter deck did, judged from the committed settings' iterations per
-microsecond, and power takes about three times its old time. We have not
-run the whole of CI with these benches. Scaled from that sign-off run (141 CPU-minutes), the 34 inject
-runs and power add an estimated 25 CPU-minutes, which puts CI near its
-budget of 25 minutes on 8 cores.
+A trim cycle would make inject 1.06 us and power 0.94 us long. inject runs
+34 times in CI (four corners and 30 mismatch samples), so its trim cycle
+alone would add about 50 CPU-minutes, and power would take about three
+times its old time. A partial run of CI at commit 5b4cb42 on a loaded
+machine had spent 25 minutes before it finished the inject row, so only
+channel trims from a 0 pC code. inject's figure is a difference of two
+codes and power does not depend on the pedestal, so both keep the operating
+point's first guess, and inject prints its 0 pC code as its pedestal. The
+convergence comparison above was made with the trimmed inject deck. The
+untrimmed deck, whose pedestal sits near code 73, has not been compared at
+tighter tolerances.

@@ -93,3 +93,13 @@ sample keeps the place within its code that the first sample had. At
 fast_hot the 0 pC code is 32 with tighter simulator tolerances and 33 with
 the benches' own (doc/run_time.rst). Power, with the logic as kit cells,
 saw a first code of 71 where the benches with d_cosim saw 73.
+
+Step 2: trimming again as the temperature changes
+-------------------------------------------------
+
+With vpre kept, the pedestal falls as the chip warms, by 1.38 codes per
+degree at typical (the drift runs of doc/runs_outside_ci.rst). After 5.8
+degrees it has moved by 8 codes, a quarter of its distance from code 0, so
+the tester repeats step 1 whenever the chip's temperature has changed by
+more than 5 degrees since the last trim. A pedestal trimmed to 32 at 27 C
+clips at code 0 near 50 C.

@@ -24,8 +24,8 @@ proc kit_via {kind} {
     units microns
 }
 
-# A row of devices, its gates at the top and its channel of Metal3 tracks below,
-# drawn from y = base down. Tracks are listed top to bottom: width, then the nets
+# A row of devices standing on y = base, gates at the top, with its channel of
+# Metal3 tracks below. Tracks are listed top to bottom: width, then the nets
 # that share it (their spans must not overlap).
 set base 0.0
 set rows {}
@@ -114,22 +114,22 @@ proc mos {name type w l nf d g s b} {
     set middle [lindex [place $name $cell B $x [expr {$base + 0.08}]] 1]
     findlabel $name/G
     set gate_y [lindex [box values] 1]
-    set top [expr {$gate_y - 0.6}]
-    if {$long} { set top [expr {$gate_y - 0.85}] }
+    set stub [expr {$gate_y - 0.6}]
+    if {$long} { set stub [expr {$gate_y - 0.85}] }
     if {$narrow} {
         findlabel $name/D
-        set top [expr {[lindex [box values] 1] - 0.03}]
+        set stub [expr {[lindex [box values] 1] - 0.03}]
     }
 
     # the strips end w + 0.15 um below the gate label
-    if {$bottom} { set top [expr {$gate_y - $w + 0.1}] }
+    if {$bottom} { set stub [expr {$gate_y - $w + 0.1}] }
 
     # drains on even strips, sources on odd ones
     set left [expr {$x - $half}]
     for {set i 0} {$i <= $nf} {incr i} {
         set strip [expr {$left + $i * $pitch}]
-        if {$narrow || $long || $bottom} { via via1 $strip $top }
-        drop [expr {$i % 2 ? $s : $d}] $strip $top
+        if {$narrow || $long || $bottom} { via via1 $strip $stub }
+        drop [expr {$i % 2 ? $s : $d}] $strip $stub
     }
     set ring_left [expr {$left - 0.59}]
     set ring_right [expr {$x + $half + 0.59}]

@@ -115,12 +115,17 @@ Cwgn gn vss {2f + 0.2f*wvn/1u}
 .subckt puma_dac bus top vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd vss
 
 * reference damping and decoupling
-* The decoupling is kept small because the 10 ohm source recharges it after every trial, so a
-* large one only slows the plates. A bonded reference needs more, with its own damping.
+* The comparator's kickback returns through the plates and the references, and with
+* 2.4 pF on each reference it moved the low codes against the middle ones by 2 LSB at
+* fast_hot. About 22 pF on each holds the references still enough.
 Xrdp vrefp vrp vss rsil w=8u l=1u  ; 1.6 ohm
 Xrdn vrefn vrn vss rsil w=8u l=1u  ; 1.6 ohm
-Xcp vrp vss cap_cmim w=40u l=40u  ; 2.4 pF
-Xcn vrn vss cap_cmim w=40u l=40u  ; 2.4 pF
+Xcp1 vrp vss cap_cmim w=70u l=70u  ; 7.4 pF each
+Xcp2 vrp vss cap_cmim w=70u l=70u
+Xcp3 vrp vss cap_cmim w=70u l=70u
+Xcn1 vrn vss cap_cmim w=70u l=70u
+Xcn2 vrn vss cap_cmim w=70u l=70u
+Xcn3 vrn vss cap_cmim w=70u l=70u
 
 * bus and reference phases, at least 1 ns apart
 Xt1 trk tb vddd vss puma_inv  ; input buffer

@@ -221,14 +221,6 @@ def test_inject_compares_two_cycles_after_the_trim(tmp_path):
     assert swapped["error_lsb"] == pytest.approx(414 - ideal)
 
 
-def test_power_pedestal_after_the_trim(tmp_path):
-    path = tmp_path / "power.dat"
-    write(path, *record([75, 31], [0.29, 0.267]))
-    figures = measure.pedestal_figures(measure.read_waveforms(path), [0, 0], trim=1)
-    assert figures["pedestal_code"] == 31
-    assert figures["code_1"] == 75
-
-
 def test_trim_that_leaves_no_zero_cycle_fails(tmp_path):
     path = tmp_path / "inject.dat"
     write(path, *record([75, 447], [0.29, 0.489]))
@@ -236,17 +228,17 @@ def test_trim_that_leaves_no_zero_cycle_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no zero test level after the trim"):
         measure.inject_figures(waveforms, [0.0, 0.5], 4 / 9, trim=1)
     with pytest.raises(measure.MeasureError, match="trim cycles leave no"):
-        measure.pedestal_figures(waveforms, [0, 0], trim=2)
+        measure.inject_figures(waveforms, [0.0, 0.5], 4 / 9, trim=2)
 
 
 def test_command_line_reads_the_trim(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
-    path = tmp_path / "power.dat"
-    write(path, *record([75, 31], [0.29, 0.267]))
-    result = subprocess.run([sys.executable, script, "power", "--data", str(path), "--charges", "0,0", "--trim", "1"],
-                            capture_output=True, text=True)
+    path = tmp_path / "inject.dat"
+    write(path, *record([75, 33, 447], [0.29, 0.267, 0.489]))
+    result = subprocess.run([sys.executable, script, "inject", "--data", str(path), "--vtest", "0,0,0.5",
+                             "--ratio", str(4 / 9), "--trim", "1"], capture_output=True, text=True)
     assert result.returncode == 0
-    assert "pedestal_code = 31" in result.stdout.splitlines()
-    garbled = subprocess.run([sys.executable, script, "power", "--data", str(path), "--charges", "0,0", "--trim", "one"],
-                             capture_output=True, text=True)
+    assert "pedestal_code = 33" in result.stdout.splitlines()
+    garbled = subprocess.run([sys.executable, script, "inject", "--data", str(path), "--vtest", "0,0,0.5",
+                              "--ratio", str(4 / 9), "--trim", "one"], capture_output=True, text=True)
     assert garbled.returncode != 0

@@ -1,0 +1,285 @@
+Runs outside CI
+===============
+
+CI judges the channel at the four locked corners. The runs below look past
+them: the blocks at corners that the specification's ranges allow but the
+limits leave out, the pedestal at a vpre trimmed once at typical, and the
+converter with its references bonded through a package. Each has a make
+target, and each set below names the commands that made its figures.
+
+Every run was made on 2026-12-22 between 04:32 and 05:35 UTC with
+``--samples 0``, on spice/ as committed in 5b4cb42, with puma_csa_core and
+puma_injector extracted from the drawn cells in build/layout and the other
+blocks as schematics. spice/puma_dac.spice has changed its reference
+decoupling since, and no run below includes that change.
+
+Crossings
+---------
+
+bench/crossings.toml adds four corners to those of signoff/puma.toml.
+
+==============  =======  ======  =====  ===============
+Corner          Process  Supply  Temp.  Resistors, MIM
+==============  =======  ======  =====  ===============
+slow_cold_high  ss       1.32 V  0 C    wcs
+fast_hot_low    ff       1.08 V  85 C   bcs
+slow_fast_caps  ss       1.08 V  0 C    bcs
+fast_slow_caps  ff       1.32 V  85 C   wcs
+==============  =======  ======  =====  ===============
+
+``make crossings`` runs the shortest bench of each block at each of them and
+the channel at slow_fast_caps, where the low MIM values give the most codes
+per pC. The block runs were made one after another and the channel run beside
+them, with the commands of the target::
+
+  signoff sim bench/crossings.toml BENCH --samples 0 --corner CORNER --out build/outside_crossings/BENCH-CORNER
+  signoff sim bench/crossings.toml channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel
+
+The comparator has no locked row. We judge its decision time against the
+3.86 ns that the logic leaves between the strobe and the setup time of the
+next rising clk edge (doc/architecture.rst), and leave its offset unjudged,
+because the pedestal trim absorbs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 15 40 16 10
+
+   * - Bench
+     - Corner
+     - Figures
+     - Limit
+     - Result
+   * - stability
+     - slow_cold_high
+     - pm_deg 71.6 (reset 71.6, amplification 88.8)
+     - at least 60 deg
+     - met
+   * - settle
+     - slow_cold_high
+     - error_lsb 0.029
+     - at most 0.5 LSB
+     - met
+   * - sample
+     - slow_cold_high
+     - error_lsb 0.0076, ron_max_ohm 55.8
+     - at most 0.5 LSB
+     - met
+   * - comparator
+     - slow_cold_high
+     - delay_ns 2.60, offset_mv 3.89, power_uw 559
+     - delay at most 3.86 ns
+     - met
+   * - stability
+     - fast_hot_low
+     - pm_deg 63.1 (reset 63.1, amplification 88.2)
+     - at least 60 deg
+     - met
+   * - settle
+     - fast_hot_low
+     - error_lsb 11.69 (v150 0.0793 V, vfinal 0.0731 V), error_zero_lsb 14.51
+     - at most 0.5 LSB
+     - missed
+   * - sample
+     - fast_hot_low
+     - error_lsb 0.0123, ron_max_ohm 51.4
+     - at most 0.5 LSB
+     - met
+   * - comparator
+     - fast_hot_low
+     - delay_ns 1.16, offset_mv 2.55, power_uw 331
+     - delay at most 3.86 ns
+     - met
+   * - stability
+     - slow_fast_caps
+     - pm_deg 66.0 (reset 66.0, amplification 88.9)
+     - at least 60 deg
+     - met
+   * - settle
+     - slow_fast_caps
+     - error_lsb 0.032
+     - at most 0.5 LSB
+     - met
+   * - sample
+     - slow_fast_caps
+     - error_lsb 0.0358, ron_max_ohm 169.9
+     - at most 0.5 LSB
+     - met
+   * - comparator
+     - slow_fast_caps
+     - delay_ns 3.05, offset_mv 10.85, power_uw 325
+     - delay at most 3.86 ns
+     - met
+   * - stability
+     - fast_slow_caps
+     - pm_deg 68.8 (reset 68.8, amplification 88.7)
+     - at least 60 deg
+     - met
+   * - settle
+     - fast_slow_caps
+     - error_lsb 0.039
+     - at most 0.5 LSB
+     - met
+   * - sample
+     - fast_slow_caps
+     - error_lsb 0.0402, ron_max_ohm 33.8
+     - at most 0.5 LSB
+     - met
+   * - comparator
+     - fast_slow_caps
+     - delay_ns 1.04, offset_mv -10.83, power_uw 569
+     - delay at most 3.86 ns
+     - met
+   * - channel
+     - slow_fast_caps
+     - codes 91 (trim), 949 (4 pC), 33, 490 (2 pC), 1023 (6 pC), 33;
+       gain_error_pct 10.70, order_errors 0, memory_lsb 0.068
+     - 4 pC below code 1000; gain within 15 %
+     - met
+
+The CSA misses the settle row at fast_hot_low. 150 ns after the pulse its
+output sits at 0.079 V for 4 pC and 0.093 V for 0 pC, far below the start
+level of 0.267 V, and the larger charge leaves it lower, so the amplifier is
+out of its working range there rather than slow. The run's log shows that
+the operating point failed (gmin and source stepping) and ngspice went on
+from a transient operating point, which the kit notes warn can leave a
+circuit in a false state. The stability bench found a baseline of 0.309 V at
+this corner where settle's trim found 0.363 V. So the miss may belong to the
+failed operating point or to the CSA at 1.08 V and 85 C on fast devices. It
+is open until a run with a converged operating point tells them apart. No
+circuit was changed.
+
+The channel at slow_fast_caps converts 4 pC to code 949, 74 codes from full
+scale, and keeps the channel, channel_order and channel_memory rows.
+``--corner`` also put channel_typical at this corner, where it reads 10.70 %
+against its 2 %. That row holds at typical only, because only typical has
+the drawn capacitor values, so this is no miss of the channel. The
+comparator's offset doubles at the two capacitor crossings (10.85 mV and
+-10.83 mV, about 20 LSB), which the trim takes up like the 5 mV at the
+locked corners.
+
+Pedestal drift
+--------------
+
+The tester trims vpre once (doc/tester_procedure.rst), and the chip then
+warms up or cools down with that vpre kept. bench/drift.sp converts 0 pC
+cycles with vpre fixed at a value that it takes from the parameter
+vpre_fixed, without bench/trim.inc, and prints the codes of cycles 0 and 1
+(code_1, code_2), the sampled CSA output of each (sample_1_v, sample_2_v) and
+the second code as pedestal_code. ``make drift`` first runs the channel bench
+at typical, which trims vpre and prints vpre_v, and then runs the drift bench
+with that vpre::
+
+  signoff sim signoff/puma.toml channel --samples 0 --corner typical --out build/outside_drift/trim
+  signoff sim bench/drift.toml drift --samples 0 --corner CORNER --at vpre_fixed=VPRE [--at temp=T] --out build/outside_drift/RUN
+
+The trim of these runs came from the channel bench at typical (folder
+build/outside_trim). Its trim code was 87 from a first guess of 0.3181 V
+(Vbase 0.4086 V), and it set vpre_v to 0.38460 V. That run was stopped after
+the trim, at 23 CPU-minutes, to free its core for the runs below, so it gave
+no gain or pedestal figure.
+
+All runs below use vpre_fixed = 0.38459549871 V. Cycles 0 and 1 gave the
+same code in every run, and their samples agree to 0.1 mV. The table gives
+cycle 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 32
+
+   * - Run (build/outside_drift/)
+     - Corner
+     - Temperature
+     - Pedestal code
+     - Sampled 0 pC level (V)
+   * - typical-temp-27
+     - typical
+     - 27 C
+     - 33
+     - 0.25537
+   * - typical-temp-0
+     - typical
+     - 0 C
+     - 68
+     - 0.27434
+   * - typical-temp-85
+     - typical
+     - 85 C
+     - 0 (clipped)
+     - 0.21127
+   * - slow_cold
+     - slow_cold
+     - 0 C
+     - 159
+     - 0.32781
+   * - slow_hot
+     - slow_hot
+     - 85 C
+     - 50
+     - 0.26928
+
+The pedestal falls as the chip warms. Because the code clips at 0 by 85 C,
+we take the coefficient from the sampled level, which falls by 63.1 mV from
+0 C to 85 C at typical. That is -0.742 mV per degree, or -1.38 codes per
+degree at 0.537 mV a code. The codes agree where neither clips: the
+pedestal falls from 68 at 0 C to 33 at 27 C, 1.30 codes per degree, and the
+level falls a little faster above 27 C (0.760 mV per degree) than below it
+(0.703 mV per degree). The pedestal therefore moves by 8 codes (a quarter of
+its 32-code distance from code 0) after 5.8 degrees, which is the re-trim
+interval, and a pedestal trimmed to 32 at 27 C reaches code 0 near 50 C.
+
+The slow corners show what a trim at typical does for a chip from another
+lot. With the typical vpre the pedestal sits at 159 at slow_cold and at 50 at
+slow_hot. Between them the level falls by 58.5 mV over 85 degrees, which is
+-1.28 codes per degree, close to the typical figure. Such a chip is trimmed
+at its own process anyway, so these runs bound the range that the trim must
+cover rather than the drift.
+
+Package on the references
+-------------------------
+
+In the ASIC the references come from its own buffer, which the benches model
+as ideal sources behind 10 ohm (bench/sources.inc). A test chip with bonded
+references sees the package instead: 0.5 ohm and 2 nH in series and 1 pF at
+the pin. bench/sources.inc selects that network for vrefp, vrefn and vcm when
+a deck sets ``.param ref_package=1``, and keeps the 10 ohm lines unchanged
+by default. signoff only takes a parameter through ``--at`` when the deck
+uses it in braces, and ``.if`` can't, so ``make package`` writes a copy of
+bench/adc.sp with that line and a copy of signoff/puma.toml that points the
+adc bench at it, as noise-table does for enc::
+
+  signoff sim signoff/puma.toml adc --samples 0 --corner CORNER --out build/outside_package/buffer-CORNER
+  signoff sim build/outside_package/puma.toml adc --samples 0 --corner CORNER --out build/outside_package/package-CORNER
+
+The adc row fails at both corners either way (code_errors 6, from the
+comparator's offset), so the table compares code with code.
+
+==========  =============================  =============================  ===========
+Corner      10 ohm (buffer-CORNER)         Package (package-CORNER)       Moved
+==========  =============================  =============================  ===========
+slow_cold   269, 270, 525, 526, 781, 782   294, 294, 550, 550, 806, 807   +24 to +25
+fast_hot    284, 285, 540, 540, 797, 798   350, 351, 606, 606, 865, 866   +66 to +68
+==========  =============================  =============================  ===========
+
+The expected codes are 255, 256, 511, 512, 767 and 768. Every code moves, by
+24 to 25 codes (13 mV) at slow_cold and by 66 to 68 codes (35 to 37 mV) at
+fast_hot. The steps between the codes stay within 2 codes of the 10 ohm
+run's, so the package acts almost entirely as an offset at the comparator's
+decisions, which points at vcm (the comparator's reference input and the top
+plate's level) or at a common droop of the references at the strobe, rather
+than at the bit weights. The runs saved none of the reference nodes, so
+which of them rings is not known yet. The package runs took 16 to 17
+wall-clock minutes against 6 to 8 for the 10 ohm runs, probably because the
+step control follows the ringing.
+
+Off-chip decoupling can't help, because the 2 nH lies between it and the
+die. What the result asks for is MIM on vrefp, vrefn and vcm inside
+puma_dac, so that the package's inductance is hidden at the frequencies of a
+bit trial. An estimate, not yet simulated: the 2 nH exceeds the 10 ohm that
+the benches show to work above 0.8 GHz, so each node needs at least 20 pF
+(10 ohm of reactance at 0.8 GHz), with a series damping resistor near
+sqrt(L / C), about 10 ohm, in place of the 1.6 ohm rsil and 2.4 pF of these runs.
+That LC rings at about 0.8 GHz and decays with 0.4 ns, well inside the 5 ns
+from a trial's bit to its strobe. 20 pF of cap_cmim is about 13,300 um2 a
+node, 0.04 mm2 for all three. The working tree's puma_dac now has about 22 pF
+on vrefp and vrefn (not on vcm), which these runs predate. ``make package``
+on it tells whether that is enough, and has not been run yet.

@@ -11,8 +11,10 @@ each amplification, so the output starts below the reset level and the whole
 injector delivers a known charge, which lets a production tester check the gain
 with no particle source.
 
-The circuits are hand-written SPICE on the PDK's sg13_lv devices and cap_cmim,
-the logic is SystemVerilog, and nothing is drawn yet.
+The circuits are hand-written SPICE on the PDK's sg13_lv devices, rhigh, rppd
+and cap_cmim, and the logic is SystemVerilog. The CSA core and the injector are
+drawn by Magic Tcl scripts from the kit's device generators (layout/), and
+every bench simulates them extracted.
 
 ```
             vpre  vtest                       vrefp vrefn vcm
@@ -23,7 +25,7 @@ the logic is SystemVerilog, and nothing is drawn yet.
      |     +-----+-----+        |puma_   |bus|  bottom-plate     |     | set-reset latch |         |
      +---in------+---[puma_csa]-+sample  |-->|  switches         |     +-----------------+         |
                    CF 9 pF  out |(gate)  |   +-------------------+                                 |
-                   16 pF load   +--------+            ^ trk park topsw d9..d0     ^ strobe          |
+                   20 pF load   +--------+            ^ trk park topsw d9..d0     ^ strobe          |
                        ^ rst          ^ trk           |                           |                 |
                        |              |      +--------+---------------------------+------------+    |
                        +--------------+------|  puma_logic: tick counter, phases, SAR register |<---+
