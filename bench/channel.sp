@@ -28,11 +28,12 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * the trim cycle, five pulses and the code of the last one at tick 11 of cycle 6
-* (steps up to 0.5 ns, not the default 0.1 ns tstep: doc/run_time.rst)
+* Steps go up to 0.4 ns, not the default 0.1 ns tstep (doc/run_time.rst). At 0.5 ns
+* the slow_hot run stopped on a time step of 6e-22 s in cycle 0.
 .control
 set code_trim
 stop when time > 1n
-tran 0.1n 1985n 0 0.5n
+tran 0.1n 1985n 0 0.4n
 .endc
 .include bench/trim.inc
 .control

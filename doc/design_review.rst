@@ -23,32 +23,35 @@ the run named in the README, or the pending row that keeps the item open.
      - high
      - 16 pF MIM load on the CSA output, folding PMOS gm at most 0.6 of the
        input's, input gm of at least 15 mS at slow_hot.
-     - enc at every corner, each device's share printed. Met: 3173 to 3831 e. At slow_hot the largest shares are the input device (1869 e), the folding source (1713 e) and the DAC top switch (1099 e).
+     - enc at every corner, its shares printed, with the comparator counted since the review of the first landing (L1). Met, figures in the README; make noise-table lists the core's devices on the schematic.
    * - R2
      - At slow_cold a 0.50 to 0.55 V baseline needs vpre above the 0.7 V pin
        range with Cinj = 2 pF, and 4 pC overflows vrefp.
      - high
      - Cinj = 4 pF, baseline kept within 0.29 to 0.58 V.
      - Every converting bench prints its trimmed vpre_v and the baseline
-       vbase_v. Baselines 0.350 to 0.514 V and vpre 0.186 to 0.555 V over the corners, inside the pin range. The crossing run is listed as crossing_runs.
+       vbase_v. With the 600 um input device the baselines run from 0.311 to 0.482 V (enc bench), inside the 0.29 V to 0.58 V that the pin range allows. The crossing run at ss with cap_bcs converted 4 pC to code 949 (doc/runs_outside_ci.rst).
    * - R3
      - Trimmed at 27 C and run at 85 C, the start level falls below vrefn.
      - medium
      - Re-trim in the system; the datasheet gives the drift and interval.
-     - Listed as drift_runs and datasheet.
+     - make drift (doc/runs_outside_ci.rst): the pedestal falls by 1.38
+       codes per degree at typical, so the tester trims again after 5.8
+       degrees (doc/tester_procedure.rst, step 2). The datasheet is
+       pending.
    * - R4
      - After 4 pC the DAC dumps its charge on the reset CSA at tick 12 and the
        residue moves the next pedestal.
      - high
      - Plates and bus park at vrefn at tick 11, so the reconnect charge is the
        same every cycle.
-     - channel converts 4, 0, 2, 6 and 0 pC, row channel_memory. Met: 0.005 to 0.040 LSB.
+     - channel converts 4, 0, 2, 6 and 0 pC after its trim cycle, row channel_memory, figures in the README.
    * - R5
      - About 2 ns after a trial edge the DAC is still 5 to 9 LSB off at
        slow_cold, so codes go missing near 512.
      - high
      - DAC and references within 0.25 LSB at every decision.
-     - adc at every corner, row adc_code_errors. Open: every code reads 2 to 6 LSB high at every corner, the converter's own offset, which the channel's pedestal trim absorbs (pending row adc_code_errors).
+     - adc at every corner, row adc_code_errors. Open: every code reads high by the comparator's kickback offset in the converter, which the channel's pedestal trim absorbs (pending row adc_code_errors, doc/failures.rst).
    * - R6
      - Behind a bond wire an MSB trial rings and leaves about 18 LSB at the
        strobe.
@@ -77,7 +80,7 @@ the run named in the README, or the pending row that keeps the item open.
      - 110 runs of 3 minutes exceed the CI budget.
      - medium
      - 200 core-minutes with faults.
-     - CI prints each bench's CPU time. 141 CPU-minutes with the fault's reruns, 21 minutes on 8 cores. A whole-channel run takes up to 344 s, over the 2 minutes of the plan (doc/failures.rst).
+     - CI prints each bench's CPU time. Missed: the run of .ci/run at commit ed6f2dd took 396 core-minutes of analysis, 278 of them in inject's 34 runs, because the extracted core has 339 transistors against the schematic's 34 (README, doc/run_time.rst). Open in signoff/pending (ci_time).
    * - C1
      - The reset switch's thermal noise freezes about 2250 e on the input at
        slow_hot, which the 300 e budget for switches leaves out; weighting

@@ -250,6 +250,14 @@ Attempt 3d: reference decoupling
 Run time
 --------
 
+Channel at slow_hot with a 0.5 ns step limit
+  In the run of .ci/run at commit ed6f2dd the channel bench stopped at
+  slow_hot on a time step of 6e-22 s at 66 ns, in cycle 0, so the trim read
+  code 0 and the run was void. The same deck with a 0.4 ns limit, with
+  reltol 5e-4, or with no limit ran past that point and trimmed from code 76.
+  The channel deck now steps up to 0.4 ns, which its slow_hot run checks
+  in the next run of CI.
+
 Whole-channel transients
   The plan gives a whole-channel run at most 2 minutes on one core. In the
   sign-off run the channel bench took up to 344 s, inject up to 183 s, adc up

@@ -154,8 +154,8 @@ scale, and keeps the channel, channel_order and channel_memory rows.
 against its 2 %. That row holds at typical only, because only typical has
 the drawn capacitor values, so this is no miss of the channel. The
 comparator's offset doubles at the two capacitor crossings (10.85 mV and
--10.83 mV, about 20 LSB), which the trim takes up like the 5 mV at the
-locked corners.
+-10.83 mV, about 20 LSB). The channel's trim took it up at slow_fast_caps,
+where the pedestal landed on 33.
 
 Pedestal drift
 --------------

@@ -63,12 +63,13 @@ corrections fails. The noise of one code is about 0.13 LSB rms (ENC of
 3831 e at fast_hot, the worst corner of the enc bench), so a single code is
 enough. A tester that wants a fractional pedestal averages 8 codes.
 
-The benches trim in the same way (bench/trim.inc). Every converting bench
-with a CSA converts 0 pC in cycle 0 and prints the code that the trim saw
-(trim_code), the trimmed vpre (vpre_v) and the first 0 pC code after the
-trim (pedestal_code). The benches have no second correction, and a clipped
-trim code voids their run. How often the tester must trim again as the chip
-warms up is not known yet (the drift runs are still open).
+The channel bench trims in the same way (bench/trim.inc). It converts 0 pC
+in cycle 0 and prints the code that the trim saw (trim_code), the trimmed
+vpre (vpre_v) and the first 0 pC code after the trim (pedestal_code). It has
+no second correction, and a clipped trim code voids its run. inject and
+power keep the first guess, since their figures do not depend on the
+pedestal (doc/run_time.rst). Step 2 says how often the tester must trim
+again as the chip warms up.
 
 Trim results
 ~~~~~~~~~~~~
