@@ -5,6 +5,15 @@ drc off
 locking disable
 units microns
 
+# new top cell; the GDS goes to LAYOUT_GDS when make sets it
+proc start {name} {
+    global env
+    cellname create $name
+    load $name
+    if {[info exists env(LAYOUT_GDS)]} { return $env(LAYOUT_GDS) }
+    return build/layout/$name.gds
+}
+
 proc q {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {

@@ -5,11 +5,7 @@ source layout/common.tcl
 # one via at the lower end of each strip keeps drain and source metal apart
 set strip_vias bottom
 
-set out build/layout/puma_csa_core.gds
-if {[info exists env(LAYOUT_GDS)]} { set out $env(LAYOUT_GDS) }
-
-cellname create puma_csa_core
-load puma_csa_core
+set out [start puma_csa_core]
 
 # upper row: reset, CF, input device, folding source and PMOS cascode
 row 0 {

@@ -2,11 +2,7 @@
 
 source layout/common.tcl
 
-set out build/layout/puma_injector.gds
-if {[info exists env(LAYOUT_GDS)]} { set out $env(LAYOUT_GDS) }
-
-cellname create puma_injector
-load puma_injector
+set out [start puma_injector]
 
 row 0 {
     {1.2 plate}
