@@ -8,13 +8,22 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
 
 all: build
 
-build: logic-cosim logic-netlist layout
+build: logic-cosim logic-netlist model layout
 
 logic-cosim: $(BUILD)/puma_logic.vvp
+
+# real-number model of the channel, with the testbench that the model benches drive
+MODEL := model/puma_channel_model.sv model/puma_csa_model.sv model/puma_adc_model.sv
+
+model: build/model/puma_model_tb.vvp
+
+build/model/puma_model_tb.vvp: model/puma_model_tb.sv $(MODEL) $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -s puma_model_tb -o $@ $^
 
 logic-netlist: $(BUILD)/puma_logic_cells.spice
 

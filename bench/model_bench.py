@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+"""Channel model benches: block simulations at the run's corner give the model its parameters."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+MODEL_IMAGE = os.path.join(ROOT, "build", "model", "puma_model_tb.vvp")
+FREQUENCY = 100e3
+LSB = 0.55 / 1024
+CHARGE_STEPS_PER_LSB = 32
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def cells_once(netlist, path):
+    """The cell netlist with each subcircuit kept once (cells list shared gates again)."""
+    kept = []
+    seen = set()
+    skipping = False
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name = words[1].lower()
+                skipping = name in seen
+                seen.add(name)
+            if not skipping:
+                kept.append(line)
+            if words and words[0].lower() == ".ends":
+                skipping = False
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+
+
+def inlined(path):
+    """A project file with its .include lines, relative to the project's root, expanded."""
+    lines = []
+    with open(os.path.join(ROOT, path)) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+                lines.extend(inlined(words[1]))
+            else:
+                lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def simulate(run_dir, name, body, env):
+    """Runs one deck with the corner's header and cells and returns its log."""
+    deck = os.path.join(run_dir, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* {name}\n.include {env['SIGNOFF_HEADER']}\n.include cells_once.spice\n")
+        handle.write(body)
+        handle.write("\n.end\n")
+    log = os.path.join(run_dir, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if result.returncode != 0 or re.search(r"^Error|error:|Transient op", text, re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed, see {log}")
+    return text
+
+
+def printed(text, name):
+    """Value of 'name = number' in an ngspice log; the last one wins."""
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no {name} in the log")
+    return float(found[-1])
+
+
+# CSA and injector: reset level, open-loop curve, capacitances
+
+CSA = """
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+ibias 0 ibias dc 10u
+vrst rst 0 @RST@
+xcsa in out ibias rst vdda vddd 0 puma_csa
+xinjector in vpre 0 pre 0 vddd 0 puma_injector
+vvpre vpre 0 0.3 ac @AC@
+vplate pre 0 @PLATE@
+"""
+
+
+def csa_parameters(run_dir, env):
+    global CSA
+    CSA = "".join(inlined("spice/puma_csa.spice")) + CSA
+    reset = simulate(run_dir, "csa_reset", CSA.replace("@RST@", "{vddd}").replace("@PLATE@", "0")
+                     .replace("@AC@", "0") + """
+cpad in 0 40p
+.control
+set num_threads=1
+op
+print v(out)
+let vbase = v(out)
+print vbase
+.endc
+""", env)
+    vbase = printed(reset, "vbase")
+
+    # open loop: the input held by a source, swept across the baseline
+    sweep = simulate(run_dir, "csa_curve", CSA.replace("@RST@", "0").replace("@PLATE@", "0")
+                     .replace("@AC@", "0") + f"""
+vin in 0 {vbase}
+.control
+set num_threads=1
+dc vin {vbase - 0.02} {vbase + 0.02} 5u
+wrdata csa_curve.dat v(out)
+.endc
+""", env)
+    del sweep
+    curve = []
+    with open(os.path.join(run_dir, "csa_curve.dat")) as handle:
+        for line in handle:
+            values = line.split()
+            if len(values) == 2:
+                curve.append((float(values[1]), float(values[0])))
+    if len(curve) < 100:
+        raise BenchError("csa_curve: too few points")
+    curve.sort()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    curve = [(vout, vin) for vout, vin in curve if 0.05 < vout < vdd - 0.05]
+    if not curve or curve[0][0] > 0.2 or curve[-1][0] < 0.9:
+        raise BenchError("csa_curve: the sweep does not cover 0.2 to 0.9 V at the output")
+    thinned = []
+    for vout, vin in curve:
+        if not thinned or vout - thinned[-1][0] >= 0.5e-3:
+            thinned.append((vout, vin))
+
+    # capacitances at the baseline: the input and output held, one source at a time in ac
+    caps = simulate(run_dir, "csa_caps", CSA.replace("@RST@", "0").replace("@PLATE@", "{vddd}")
+                    .replace("@AC@", "1") + f"""
+vin in 0 {vbase} ac 1
+vout out 0 {vbase} ac 0
+.control
+set num_threads=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cin_total = -imag(i(vin)) / (2 * pi * {FREQUENCY})
+print cin_total
+alter vvpre acmag = 0
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cin_gate = -imag(i(vin)) / (2 * pi * {FREQUENCY})
+print cin_gate
+alter vin acmag = 0
+alter vout acmag = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cf = imag(i(vin)) / (2 * pi * {FREQUENCY})
+print cf
+.endc
+""", env)
+    cin_total = printed(caps, "cin_total")
+    cin_gate = printed(caps, "cin_gate")
+    cf = printed(caps, "cf")
+    # with vpre driven, the input source also carries the charge that Cinj pushes
+    cinj = cin_gate - cin_total
+    cin = cin_gate - cf
+    for name, value, low, high in (("cf", cf, 7e-12, 11e-12), ("cinj", cinj, 3e-12, 5e-12),
+                                   ("cin", cin, 0.5e-12, 20e-12)):
+        if not low < value < high:
+            raise BenchError(f"csa_caps: {name} = {value:g} F is out of reach of the design")
+    return {"csa_vbase": vbase, "csa_cf": cf, "csa_cin": cin, "csa_cinj": cinj}, thinned
+
+
+# DAC: each bit's capacitance to the top plate, with the kit's mismatch
+
+DAC = """
+vddd vddd 0 {vddd}
+vvrefp vrefp 0 0.80 ac 0
+vvrefn vrefn 0 0.25 ac 0
+vvcm vcm 0 0.55 ac 0
+vbus bus 0 0.5
+vtrk trk 0 0
+vpark park 0 0
+vtopsw topsw 0 {vddd}
+""" + "".join(f"vd{i} d{i} 0 0\n" for i in range(10)) + """
+xdac bus top vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
+"""
+
+
+def dac_parameters(run_dir, env):
+    control = ["set num_threads=1", "alter vvrefp acmag = 1"]
+    for bit in range(10):
+        control.append(f"alter vd{bit} dc = {os.environ.get('SIGNOFF_VDDD', '1.2')}")
+        control.append(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+        control.append(f"let c{bit} = imag(i(vvcm)) / (2 * pi * {FREQUENCY})")
+        control.append(f"print c{bit}")
+        control.append(f"alter vd{bit} dc = 0")
+    control += ["alter vvrefp acmag = 0", "alter vvrefn acmag = 1",
+                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                f"let call = imag(i(vvcm)) / (2 * pi * {FREQUENCY})", "print call",
+                "alter vvrefn acmag = 0", "alter vvcm acmag = 1",
+                f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                f"let ctop = -imag(i(vvcm)) / (2 * pi * {FREQUENCY})", "print ctop"]
+    text = simulate(run_dir, "dac_bits", DAC + ".control\n" + "\n".join(control) + "\n.endc\n", env)
+    capacitances = [printed(text, f"c{bit}") for bit in range(10)]
+    total = printed(text, "call")
+    unit = sum(capacitances) / 1023
+    if not 3e-15 < unit < 10e-15 or total <= sum(capacitances):
+        raise BenchError("dac_bits: bit capacitances out of reach of the design")
+    weights = {bit: capacitances[bit] / unit for bit in range(10)}
+    # share of the array in the top plate's capacitance, the comparator's input left out
+    attenuation = total / printed(text, "ctop")
+    if not 0.5 < attenuation <= 1.0:
+        raise BenchError(f"dac_bits: top plate attenuation {attenuation:g} out of reach")
+    return weights, (total - sum(capacitances)) / unit, attenuation
+
+
+# Comparator: trip point against a floating top plate, as in the channel
+
+COMPARATOR = """
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcmx 0 0.55
+rcm vcmx inp 10
+vbleed b1 0 0.55
+rbleed b1 inn 10meg
+vplate plate 0 0.55
+xarray inn plate cap_cmim w=65u l=65u
+vstrobe strobex 0 pulse(0 {vddd} 2n 0.1n 0.1n 4.7n 9.625n)
+rstrobe strobex strobe 100
+xcmp inp inn strobe q vdd vddd 0 puma_comparator
+xload ql q vddd 0 sg13g2_inv_1
+.options reltol=1e-4
+.control
+set num_threads=1
+save v(q)
+set lo = -32e-3
+set hi = 32e-3
+repeat 12
+  let x = ($lo + $hi) / 2
+  alter vbleed dc = 0.55 + x
+  alter vplate dc = 0.55 + x
+  tran 0.02n 17n
+  meas tran qx find v(q) at=16.5n
+  if qx gt 0.5
+    set lo = "$&x"
+  else
+    set hi = "$&x"
+  end
+end
+let trip = ($lo + $hi) / 2
+print trip
+.endc
+"""
+
+
+def comparator_offset(run_dir, env, attenuation):
+    """Trip point of the top plate against vcm, referred to the sample."""
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    trip = printed(simulate(run_dir, "comparator", f".include {cells}\n" + COMPARATOR, env), "trip")
+    if abs(trip) > 0.031:
+        raise BenchError("comparator: trip point outside the search")
+    # cmp keeps a bit while the top plate is below vcm + trip, that is while
+    # the sample is above the trial level less trip / attenuation
+    return -trip / attenuation
+
+
+# Model runs
+
+def write_parameters(path, csa, curve, weights, rest, offset):
+    with open(path, "w") as handle:
+        handle.write(f"# channel model parameters at {os.environ['SIGNOFF_CORNER']},"
+                     f" written by bench/model_bench.py\n")
+        for name, value in csa.items():
+            handle.write(f"{name} {value:.9g}\n")
+        handle.write(f"csa_cpad {40e-12:.9g}\n")
+        for vout, vin in curve:
+            handle.write(f"curve {vout:.9g} {vin:.9g}\n")
+        for bit, weight in weights.items():
+            handle.write(f"dac_weight {bit} {weight:.9g}\n")
+        handle.write(f"dac_weight_rest {rest:.9g}\n")
+        handle.write(f"cmp_offset {offset:.9g}\n")
+        handle.write("cmp_noise 0\n")
+
+
+def run_model(run_dir, name, cycles, parameters):
+    """Codes of the model for cycles [(charge pC, vtest V, test)], after its own trim."""
+    cycles_path = os.path.join(run_dir, name + ".cycles")
+    out_path = os.path.join(run_dir, name + ".codes")
+    with open(cycles_path, "w") as handle:
+        for charge, vtest, test in cycles:
+            handle.write(f"{charge:.9g} {vtest:.6g} {test}\n")
+    if not os.path.exists(MODEL_IMAGE):
+        raise BenchError(f"no {MODEL_IMAGE}: run make first")
+    result = subprocess.run(["vvp", "-n", MODEL_IMAGE, f"+params={parameters}",
+                             f"+cycles={cycles_path}", f"+out={out_path}"],
+                            cwd=run_dir, capture_output=True, text=True, timeout=1800)
+    if result.returncode != 0 or "Error" in result.stdout:
+        raise BenchError(f"model run {name} failed: {result.stdout[-500:]}")
+    codes = {}
+    trim = None
+    with open(out_path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[0] == "trim":
+                trim = int(words[1])
+            else:
+                codes[int(words[0])] = int(words[4])
+    if trim is None or len(codes) != len(cycles):
+        raise BenchError(f"model run {name}: {len(codes)} codes for {len(cycles)} cycles")
+    return trim, [codes[index + 1] for index in range(len(cycles))]
+
+
+def transitions(charges, codes):
+    """First charge at which the code reaches each level, for a rising ramp."""
+    first = {}
+    for charge, code in zip(charges, codes):
+        for level in range(max(first, default=code - 1) + 1, code + 1):
+            first.setdefault(level, charge)
+    return first
+
+
+def linearity(charges, codes):
+    """(lowest DNL, largest absolute INL) in LSB over the codes inside the ramp."""
+    first = transitions(charges, codes)
+    low, high = codes[0] + 1, codes[-1]
+    levels = list(range(low, high + 1))
+    if len(levels) < 100:
+        raise BenchError("ramp: fewer than 100 codes between 0 and 4 pC")
+    points = [first[level] for level in levels]
+    step = (points[-1] - points[0]) / (len(levels) - 1)
+    dnl = [(points[i + 1] - points[i]) / step - 1 for i in range(len(points) - 1)]
+    count = len(levels)
+    mean_x = sum(levels) / count
+    mean_y = sum(points) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, points)) / \
+        sum((x - mean_x) ** 2 for x in levels)
+    inl = [(y - (mean_y + slope * (x - mean_x))) / slope for x, y in zip(levels, points)]
+    return min(dnl), max(abs(value) for value in inl), dnl, inl
+
+
+def ramp(run_dir, parameters, name):
+    cf = 0.0
+    with open(parameters) as handle:
+        for line in handle:
+            if line.startswith("csa_cf "):
+                cf = float(line.split()[1])
+    step = cf * LSB * 1e12 / CHARGE_STEPS_PER_LSB
+    count = int(math.ceil(4.0 / step)) + 1
+    charges = [min(4.0, index * step) for index in range(count)]
+    trim, codes = run_model(run_dir, name, [(charge, 0, 0) for charge in charges], parameters)
+    with open(os.path.join(run_dir, name + ".dat"), "w") as handle:
+        for charge, code in zip(charges, codes):
+            handle.write(f"{charge:.9g} {code}\n")
+    return trim, charges, codes
+
+
+# Transistor channel for the agreement
+
+CHANNEL = """
+vvtest vtest_source 0 0
+rvtest vtest_source vtest 10
+vtestmode test_source 0 0
+rtestmode test_source test 50
+.param tp0={t0+cycle+16*tclk+4n}
+.param tp1={tp0+cycle} tp2={tp0+2*cycle}
+cpad in 0 40p
+ipad in 0 pwl(0 0
++ {tp0} 0 {tp0+1n} {2p/10n} {tp0+10n} {2p/10n} {tp0+11n} 0
++ {tp1} 0 {tp1+1n} {4p/10n} {tp1+10n} {4p/10n} {tp1+11n} 0)
+xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd 0 puma_channel
+.save v(in) v(clk) v(valid) v(vddd)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.control
+set code_trim
+stop when time > 1n
+tran 0.1n 1370n 0 0.4n
+.endc
+"""
+
+
+def channel_codes(run_dir, env):
+    """Transistor codes for 2, 4 and 0 pC in cycles 1 to 3, after the trim in cycle 0."""
+    body = "".join(inlined("spice/puma_channel.spice") + inlined("spice/puma_logic_cosim.spice")
+                   + inlined("bench/sources.inc")) + CHANNEL + "".join(inlined("bench/trim.inc"))
+    body += """
+.control
+linearize
+set wr_singlescale
+wrdata channel_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+"""
+    text = simulate(run_dir, "channel", body, env)
+    trim = int(printed(text, "trim_code"))
+    codes = []
+    rows = []
+    with open(os.path.join(run_dir, "channel_codes.dat")) as handle:
+        for line in handle:
+            try:
+                rows.append([float(value) for value in line.split()])
+            except ValueError:
+                continue
+    was_valid = False
+    for row in rows:
+        valid = row[1] > row[2] / 2
+        if was_valid and not valid:
+            codes.append(sum(1 << (9 - index) for index, value in enumerate(row[3:13])
+                             if value > row[2] / 2))
+        was_valid = valid
+    # codes come out with valid, of cycles 0 (the trim) to 3
+    if len(codes) < 4:
+        raise BenchError(f"channel: {len(codes)} codes out, 4 expected")
+    return trim, codes[1:4]
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("dnl", "linearity", "agree"):
+        raise BenchError("usage: model_bench.py dnl|linearity|agree")
+    mode = sys.argv[1]
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                             "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), run_dir)
+    os.environ["PDK"] = "ihp-sg13g2"
+    cells_once(env["SIGNOFF_NETLIST"], os.path.join(run_dir, "cells_once.spice"))
+
+    csa, curve = csa_parameters(run_dir, env)
+    weights, rest, attenuation = dac_parameters(run_dir, env)
+    offset = comparator_offset(run_dir, env, attenuation)
+    parameters = os.path.join(run_dir, "model.params")
+    write_parameters(parameters, csa, curve, weights, rest, offset)
+
+    print(f"csa_vbase_v = {csa['csa_vbase']:.6f}")
+    print(f"csa_cf_pf = {csa['csa_cf'] * 1e12:.5f}")
+    print(f"dac_msb_weight = {weights[9]:.4f}")
+    print(f"cmp_offset_mv = {offset * 1e3:.4f}")
+
+    if mode in ("dnl", "linearity"):
+        trim, charges, codes = ramp(run_dir, parameters, "ramp")
+        dnl_min, inl_max, _, _ = linearity(charges, codes)
+        print(f"trim_code = {trim}")
+        print(f"code_0pc = {codes[0]}")
+        print(f"code_4pc = {codes[-1]}")
+        if mode == "dnl":
+            print(f"dnl_min_lsb = {dnl_min:.4f}")
+        else:
+            print(f"inl_lsb = {inl_max:.4f}")
+    else:
+        _, model = run_model(run_dir, "agree", [(2, 0, 0), (4, 0, 0), (0, 0, 0)], parameters)
+        trim, transistor = channel_codes(run_dir, env)
+        print(f"transistor_trim_code = {trim}")
+        for index, charge in ((2, 0), (0, 2), (1, 4)):
+            print(f"model_code_{charge}pc = {model[index]}")
+            print(f"transistor_code_{charge}pc = {transistor[index]}")
+        print(f"code_delta_lsb = {model[0] - transistor[0]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
