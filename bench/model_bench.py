@@ -13,6 +13,14 @@ MODEL_IMAGE = os.path.join(ROOT, "build", "model", "puma_model_tb.vvp")
 FREQUENCY = 100e3
 LSB = 0.55 / 1024
 CHARGE_STEPS_PER_LSB = 32
+CYCLE_NS = 32 * 9.625
+
+# tester procedure (doc/tester_procedure.rst)
+CINJ_OVER_CF = 0.444316
+GAIN_LEVELS = (0.5, 1.0)
+GAIN_REPEATS = 4
+DENSITY_CYCLES = 16384
+DENSITY_TOP_V = 1.0
 
 
 class BenchError(Exception):
@@ -122,7 +130,7 @@ print vbase
 vin in 0 {vbase}
 .control
 set num_threads=1
-dc vin {vbase - 0.02} {vbase + 0.02} 5u
+dc vin {vbase - 0.008} {vbase + 0.008} 8u
 wrdata csa_curve.dat v(out)
 .endc
 """, env)
@@ -364,6 +372,56 @@ def ramp(run_dir, parameters, name):
     return trim, charges, codes
 
 
+def code_density(codes):
+    """(lowest DNL, largest absolute INL) in LSB from a histogram of a linear ramp's codes."""
+    low, high = min(codes) + 1, max(codes) - 1
+    if high - low < 100:
+        raise BenchError("tester ramp: fewer than 100 codes inside the ramp")
+    hits = [0] * (high - low + 1)
+    for code in codes:
+        if low <= code <= high:
+            hits[code - low] += 1
+    mean = sum(hits) / len(hits)
+    dnl = [count / mean - 1 for count in hits]
+    edges = [0.0]
+    for value in dnl:
+        edges.append(edges[-1] + value + 1)
+    levels = list(range(len(edges)))
+    count = len(levels)
+    mean_x = sum(levels) / count
+    mean_y = sum(edges) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, edges)) / \
+        sum((x - mean_x) ** 2 for x in levels)
+    inl = [(y - (mean_y + slope * (x - mean_x))) / slope for x, y in zip(levels, edges)]
+    return min(dnl), max(abs(value) for value in inl)
+
+
+def tester(run_dir, parameters):
+    """The production test of doc/tester_procedure.rst on the model."""
+    cycles = [(0, 0, 0)]
+    for level in GAIN_LEVELS:
+        cycles += [(0, level, 1)] * GAIN_REPEATS
+    cycles += [(0, DENSITY_TOP_V * index / (DENSITY_CYCLES - 1), 1) for index in range(DENSITY_CYCLES)]
+    trim, codes = run_model(run_dir, "tester", cycles, parameters)
+    pedestal = codes[0]
+    means = []
+    for index in range(len(GAIN_LEVELS)):
+        group = codes[1 + index * GAIN_REPEATS:1 + (index + 1) * GAIN_REPEATS]
+        means.append(sum(group) / len(group))
+    gain = (means[1] - means[0]) / (GAIN_LEVELS[1] - GAIN_LEVELS[0])
+    ideal = CINJ_OVER_CF / LSB
+    dnl_min, inl_max = code_density(codes[1 + 2 * GAIN_REPEATS:])
+    return {
+        "tester_trim_code": trim,
+        "tester_pedestal_code": pedestal,
+        "tester_gain_lsb_per_v": round(gain, 2),
+        "tester_gain_error_pct": round(100 * (gain / ideal - 1), 3),
+        "tester_dnl_min_lsb": round(dnl_min, 4),
+        "tester_inl_lsb": round(inl_max, 4),
+        "tester_time_ms": round((len(cycles) + 1) * CYCLE_NS * 1e-6, 3),
+    }
+
+
 # Transistor channel for the agreement
 
 CHANNEL = """
@@ -382,6 +440,7 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 .save v(in) v(clk) v(valid) v(vddd)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .control
+set num_threads=1
 set code_trim
 stop when time > 1n
 tran 0.1n 1370n 0 0.4n
@@ -456,6 +515,8 @@ def main():
             print(f"dnl_min_lsb = {dnl_min:.4f}")
         else:
             print(f"inl_lsb = {inl_max:.4f}")
+            for name, value in tester(run_dir, parameters).items():
+                print(f"{name} = {value}")
     else:
         _, model = run_model(run_dir, "agree", [(2, 0, 0), (4, 0, 0), (0, 0, 0)], parameters)
         trim, transistor = channel_codes(run_dir, env)

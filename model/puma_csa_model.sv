@@ -79,49 +79,51 @@ module puma_csa_model (
             $display("Error: model parameters lack the CSA's curve or CF");
             $finish(1);
         end
+        table_charge();
     end
 
-    // Input level for an output level, from the curve (ascending in vout)
-    function automatic real input_level(real level);
+    // Output for the net charge: u = Q / CF + e(u) (CF + Cin + Cpad) / CF, where e is
+    // the input's move from the baseline. Along the curve the charge that holds
+    // each output level is tabled once, and is linear between the points, so a
+    // search of the table and one interpolation solve it.
+    real held [CURVE_MAX];
+
+    task automatic table_charge();
+        real base_input;
+        base_input = curve_in[0];
+        for (int i = 1; i < curve_points; i++)
+            if (curve_out[i] <= vbase)
+                base_input = curve_in[i] + (curve_in[i] - curve_in[i - 1])
+                    * (vbase - curve_out[i]) / (curve_out[i] - curve_out[i - 1]);
+        for (int i = 0; i < curve_points; i++)
+            held[i] = cf * (curve_out[i] - vbase)
+                - (curve_in[i] - base_input) * (cf + cin + cpad);
+        for (int i = 1; i < curve_points; i++)
+            if (held[i] <= held[i - 1]) begin
+                $display("Error: the CSA's curve does not rise at %f V", curve_out[i]);
+                $finish(1);
+            end
+    endtask
+
+    function automatic real settle(real net_charge);
         int low;
         int high;
         int middle;
-        if (level <= curve_out[0])
-            return curve_in[0];
-        if (level >= curve_out[curve_points - 1])
-            return curve_in[curve_points - 1];
+        if (net_charge <= held[0])
+            return curve_out[0];
+        if (net_charge >= held[curve_points - 1])
+            return curve_out[curve_points - 1];
         low = 0;
         high = curve_points - 1;
         while (high - low > 1) begin
             middle = (low + high) / 2;
-            if (curve_out[middle] <= level)
+            if (held[middle] <= net_charge)
                 low = middle;
             else
                 high = middle;
         end
-        return curve_in[low] + (curve_in[high] - curve_in[low])
-            * (level - curve_out[low]) / (curve_out[high] - curve_out[low]);
-    endfunction
-
-    // Output for the net charge: u = Q / CF + e(u) (CF + Cin + Cpad) / CF, where e is
-    // the input's move from the baseline. e falls as u rises, so bisection finds u.
-    function automatic real settle(real net_charge);
-        real low;
-        real high;
-        real middle;
-        real error;
-        low = curve_out[0];
-        high = curve_out[curve_points - 1];
-        repeat (60) begin
-            middle = (low + high) / 2;
-            error = (middle - vbase) - net_charge / cf
-                - (input_level(middle) - input_level(vbase)) * (cf + cin + cpad) / cf;
-            if (error > 0)
-                high = middle;
-            else
-                low = middle;
-        end
-        return (low + high) / 2;
+        return curve_out[low] + (curve_out[high] - curve_out[low])
+            * (net_charge - held[low]) / (held[high] - held[low]);
     endfunction
 
     task automatic update();

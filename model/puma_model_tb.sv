@@ -2,7 +2,7 @@
 // converts 0 pC for the pedestal trim, as the transistor benches do, and the
 // list starts at cycle 1.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100fs
 
 module puma_model_tb;
 
