@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench layout noise-table crossings drift package test deps demo clean
 
 all: build
 
@@ -41,6 +41,12 @@ $(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv $(RTL) | $(BUILD)
 
 logic-test: $(BUILD)/tb_puma_logic.vvp
 	vvp -n $<
+
+# the logic inside the channel model, with an ideal CSA and DAC (signoff's logic bench);
+# compiled on every run, so that a planted fault in the RTL is always seen
+logic-bench: | $(BUILD)
+	$(IVERILOG) -s tb_puma_channel -o $(BUILD)/tb_puma_channel.vvp tests/logic/tb_puma_channel.sv $(MODEL) $(RTL)
+	vvp -n $(BUILD)/tb_puma_channel.vvp +params=tests/cases/logic_model.params
 
 # drawn cells: Magic places the kit's generators, KLayout adds the resistor markers that Magic leaves out
 PDK_ROOT ?= /opt/pdk
