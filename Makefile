@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test flow layout noise-table crossings drift package test deps demo clean
 
 all: build
 
@@ -41,6 +41,10 @@ $(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv $(RTL) | $(BUILD)
 
 logic-test: $(BUILD)/tb_puma_logic.vvp
 	vvp -n $<
+
+# placed and routed SAR logic from the stock ORFS flow, with its slack at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # drawn cells: Magic places the kit's generators, KLayout adds the resistor markers that Magic leaves out
 PDK_ROOT ?= /opt/pdk

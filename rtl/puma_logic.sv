@@ -102,10 +102,15 @@ module puma_logic (
         end
     end
 
-    // Both flops of a pair never change in the same half period, which keeps
-    // the gated controls free of glitches. The strobe is gated by clk itself.
-    assign csa_rst    = reset_rise & reset_fall;
-    assign dac_trk    = track_rise | track_fall;
+    // Both flops of a pair never change in the same half period. The falling
+    // edge changes csa_rst and dac_trk through clk itself, because a falling-
+    // edge flop behind its clock inverter is too late for the outputs' budget,
+    // and the falling-edge flop holds the new level before clk turns back. The
+    // strobe is gated by clk as well. The gates stay free of glitches as long
+    // as the rising-edge flops change after clk has reached them, which
+    // flow/corner_sta.tcl checks.
+    assign csa_rst    = reset_rise & (reset_fall | ~clk);
+    assign dac_trk    = track_rise | (track_fall & clk);
     assign inj_pre    = precharge_fall;
     assign cmp_strobe = strobe_window & ~clk;
 
