@@ -104,3 +104,78 @@ degrees it has moved by 8 codes, a quarter of its distance from code 0, so
 the tester repeats step 1 whenever the chip's temperature has changed by
 more than 5 degrees since the last trim. A pedestal trimmed to 32 at 27 C
 clips at code 0 near 50 C.
+
+Step 3: gain from the test charge
+---------------------------------
+
+In test mode the injector's plate sits at vtest while the CSA is in reset
+and steps to vpre at tick 16, so the test charge is Cinj times vtest less
+than the pedestal's. The code rises by vtest * Cinj / CF / LSB over the
+pedestal, 827.2 codes per volt with the drawn ratio Cinj / CF = 0.444316
+(3.9990 pF / 9.0003 pF, with the kit's area and perimeter terms). The
+tester converts four cycles at vtest = 0.5 V and four at vtest = 1.0 V in
+test mode, after the trim, and takes
+
+   gain = (mean code at 1.0 V - mean code at 0.5 V) / 0.5 V.
+
+Both levels lie inside the range (about 2 pC and 4 pC of signal), so the
+pedestal and the converter's offset drop out of the difference. The
+gain's error against 827.2 codes per volt is the channel's gain error
+from CF to the references. The channel's gain row allows 15 % over the
+corners and 2 % at typical.
+
+Step 4: DNL and INL by code density
+-----------------------------------
+
+With the trim kept and test mode on, vtest ramps linearly from 0 to 1.0 V
+over 16384 cycles, one level a cycle, which gives about 19 hits in each
+code between the pedestal and the top of the range. The DNL of code k is
+its hit count over the mean count of the codes inside the ramp, minus 1.
+The first and last codes of the ramp are left out, since the ramp's ends
+cut them. The INL is the running sum of the code widths against the best
+straight line through them. A channel fails at a DNL below -0.9 LSB or an
+INL beyond 1.5 LSB, the limits of the specification's dnl and inl rows.
+
+vtest must be slow and clean: 1 mV of noise on it is 0.83 LSB at the
+output. A tester that can only step vtest holds each level for whole
+cycles and changes it while the CSA is in reset (ticks 0 to 15), as in
+step 1.
+
+Test time
+~~~~~~~~~
+
+The procedure takes 1 cycle for the trim, 1 for the pedestal check, 8 for
+the gain and 16384 for the ramp, 16394 cycles of 308 ns, or 5.05 ms of
+conversion per channel. The tester's own settling after each vpre change
+and the read-out of 16384 codes come on top; with codes streamed to a
+histogram as they come, that is the test time.
+
+On the model
+~~~~~~~~~~~~
+
+The linearity bench (bench/model_bench.py) runs the procedure on the
+real-number model with the parameters of each corner, after the ramp that
+gives its own inl row. The model has no noise in these runs, and leaves out
+the converter's code-dependent error (signoff/pending). From
+``signoff sim signoff/puma.toml linearity --corner
+typical,slow_cold,slow_hot,fast_hot --samples 0`` at commit 0e9d8f7:
+
+==========  =====  ========  ===========  ==========  ========  ========
+Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max
+            code   code      (codes/V)    (%)         (LSB)     (LSB)
+==========  =====  ========  ===========  ==========  ========  ========
+typical     48     32        826          -0.149      -0.042    0.037
+slow_cold   44     32        826          -0.149      -0.042    0.044
+slow_hot    41     32        826          -0.149      -0.042    0.122
+fast_hot    32     32        826          -0.149      -0.043    0.038
+==========  =====  ========  ===========  ==========  ========  ========
+
+The gain does not move with the corner because Cinj and CF are MIM
+capacitors of one kind, whose ratio the corners keep, and the CSA's
+open-loop gain leaves a fraction of a code over the range. The DNL and
+INL by code density agree with the inl row's ramp of charge (0.021 to
+0.037 LSB) within the density method's resolution of about 0.05 LSB at
+19 hits a code. Beside the transistors: the inject bench's error_lsb
+(half-scale test code against the ideal, README) was -1.62 LSB at typical
+and -2.62 LSB at fast_hot, about -0.4 % and -0.6 % of gain at vtest
+0.5 V, which the model does not show because it has no comparator kickback.

@@ -118,7 +118,7 @@ module puma_model_tb;
         if (valid) begin
             codes[cycle_index] = code;
             if (cycle_index == 0) begin
-                vpre = vpre_guess + (code - 32) * 0.55 / 1024 * 9.0 / 4.0;
+                vpre = vpre_guess + (int'(code) - 32) * 0.55 / 1024 * 9.0 / 4.0;
                 $fdisplay(out_fd, "trim %0d %0.6f", code, vpre);
             end else begin
                 $fdisplay(out_fd, "%0d %0.9f %0.4f %0d %0d", cycle_index, charges[cycle_index],
