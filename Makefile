@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench layout noise-table crossings drift package plots test deps demo clean
 
 all: build
 
@@ -113,6 +113,18 @@ package: build
 		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
 		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
 	done
+
+# the datasheet's plots from finished signoff sim runs (outside CI), for example
+#   make plots DNL_RUN=build/dnl30 ENC_RUN=build/sheet_enc
+LINEARITY_RUN ?= build/sheet_linearity
+DNL_RUN ?= build/sheet_dnl
+ENC_RUN ?= build/sheet_enc
+PYTHON := build/venv/bin/python
+
+plots:
+	$(PYTHON) tools/plot_transfer.py $(LINEARITY_RUN) doc/transfer_inl.png
+	$(PYTHON) tools/plot_dnl.py $(DNL_RUN) doc/dnl_histogram.png
+	$(PYTHON) tools/plot_enc.py $(ENC_RUN) doc/enc_corners.png
 
 # tests of the project's own code: measurement, trim and the logic's testbench
 test: deps build

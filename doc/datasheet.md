@@ -1,0 +1,351 @@
+# puma-charge datasheet
+
+puma-charge is a one-channel readout macro for a calorimeter front end on IHP
+SG13G2 at 1.2 V. It converts up to 4 pC from a 40 pF detector pad to a 10-bit
+code every 308 ns. A charge-sensitive amplifier (CSA) integrates the pad
+charge on a 9 pF MIM feedback capacitor, a transmission gate samples its
+output onto a bottom-plate binary MIM DAC, and a StrongARM comparator with
+SAR logic finds the code. A precharger steps a 4 pF injection capacitor from
+the vpre level when the CSA leaves reset, so every amplification starts low
+in the CSA's high-gain range. In test mode the same injector delivers a known
+charge from the vtest level, which lets a production tester check the gain
+and linearity with no particle source.
+
+A channel has to be trimmed before use. The tester sets vpre so that 0 pC
+converts to code 32 (the pedestal), and trims again when the chip's
+temperature moves by more than 5 degrees (see Pedestal trim and drift).
+
+| Figure | Value | Run |
+|---|---|---|
+| Input range | 0 to 4 pC, detector capacitance 40 pF | |
+| Resolution | 10 bits, pedestal at code 32 after the trim | |
+| Nominal gain | 1024 / (CF (vrefp - vrefn)) = 206.9 codes per pC | |
+| Gain error | -0.30 % at typical, +10.6 % at fast_hot (MIM spread), slow_hot not measured | CI |
+| Conversion rate | one code every 308 ns (32 clk periods of 9.625 ns) | |
+| Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
+| ENC | 3209 to 3995 e rms over the corners (.noise estimate) | CI, sheet_enc |
+| Power | 2.30 mW at typical while converting | CI |
+| Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
+
+## Pins
+
+Logic levels are 0 and vddd. The analog levels are those that the benches
+apply, each through the source impedance given under References and bias.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | CSA reset level, 0.31 to 0.48 V over the corners | Detector pad (40 pF). Signal charge is drawn out of the pin, which raises the CSA output by Q / CF. |
+| vpre | input, analog | 0 to 0.7 V, trimmed per channel | Precharge level. The injector plate steps to vpre at tick 16. Change it only in ticks 0 to 15. |
+| vtest | input, analog | 0 to 1 V | Test-mode plate level. With test high the plate sits at vtest during reset, so the channel sees Cinj times vtest of charge (0.5 V gives about 2 pC). |
+| vrefp | input, reference | 0.80 V | Top of the ADC window. |
+| vrefn | input, reference | 0.25 V | Bottom of the ADC window. 1 LSB = (vrefp - vrefn) / 1024 = 0.537 mV at the CSA output. |
+| vcm | input, reference | 0.55 V | Comparator reference and DAC top-plate level. |
+| ibias | input, current | 10 uA into the pin | Bias of the CSA. |
+| clk | input, logic | 103.9 MHz, 50 % duty | One tick per period, 32 ticks a cycle. |
+| rst_n | input, logic | active low, asynchronous | Holds the CSA in reset, stops the channel and clears valid. The first rising clk edge after its release is tick 0, so it must be released clear of a rising edge. |
+| sync | input, logic | active high, synchronous | Restarts the cycle at tick 0 (see Timing). |
+| test | input, logic | active high, taken at tick 0 | Test mode for the whole cycle. |
+| code9 to code0 | output, logic | vddd | Code of the last sample, MSB first. Changes at the rising edge that starts tick 11 and holds for the cycle. |
+| valid | output, logic | vddd | High for tick 11 when the code comes from a complete cycle. |
+| vdda | supply | 1.2 V | CSA and comparator. |
+| vddd | supply | 1.2 V | Logic and switch drivers. Follows vdda. |
+| vss | ground | 0 V | Common ground. |
+
+The pin order of the subcircuit puma_channel is in, vpre, vtest, vrefp,
+vrefn, vcm, ibias, clk, rst_n, sync, test, code9 to code0, valid, vdda, vddd,
+vss.
+
+## Supplies and power
+
+vdda and vddd run at 1.2 V and are judged from 1.08 to 1.32 V and from 0 to
+85 C. In every bench vddd has the same value as vdda. The benches drive both
+from ideal sources, so the macro's supply decoupling and its tolerance to
+supply noise have not been simulated.
+
+The power bench measures each block through its own supply ammeter at
+typical over one converting cycle, with the logic as 160 kit cells (CI run at
+ed6f2dd).
+
+| Block | Power (mW) |
+|---|---|
+| CSA (vdda and its reset driver) | 1.881 |
+| comparator | 0.270 |
+| logic (160 kit cells) | 0.103 |
+| DAC drivers | 0.029 |
+| references and level pins | 0.008 |
+| sampling gate | 0.003 |
+| injector | 0.002 |
+| total | 2.296 |
+
+## Timing
+
+The logic counts ticks 0 to 31 on the rising edge of clk. The CSA is in reset
+for ticks 0 to 15 and amplifies in ticks 16 to 31. The sample is taken at
+the start of the next cycle, and the ten bit trials run in its ticks 1 to 10
+while the CSA is already in reset again. The diagram shows one cycle after
+the first, with half a tick per character.
+
+```
+tick       0       4       8       12      16      20      24      28
+clk        ‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_
+csa_rst    _‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________________________
+inj_pre    ‾________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+dac_trk    ‾_______________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+dac_top    ______________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+dac_park   ______________________‾‾________________________________________
+cmp_strobe ___‾_‾_‾_‾_‾_‾_‾_‾_‾_‾__________________________________________
+valid      ______________________‾‾________________________________________
+code9..0   ======================X=========================================
+```
+
+The diagram follows rtl/puma_logic.sv. The controls are internal, and of
+its rows only clk, valid and the code are pins.
+
+| Edge | Action |
+|---|---|
+| tick 0 rising | dac_top opens, which is the sample instant |
+| tick 0 falling | dac_trk opens, csa_rst closes, inj_pre falls |
+| ticks 1 to 10 | trial bit set on the rising edge, comparator strobed while clk is low, decision taken on the next rising edge |
+| tick 11 rising | last decision taken, code and valid out, plates and bus park at vrefn, top plate back to vcm |
+| tick 12 rising | dac_park opens and dac_trk closes, so the DAC tracks the CSA output |
+| tick 16 rising | csa_rst opens |
+| tick 16 falling | inj_pre rises and the plate steps to vpre |
+
+The benches deliver the detector pulse 4 ns after tick 16 as a 10 ns current
+pulse, and the sample follows 150 ns later. The code of that charge comes out
+at tick 11 of the next cycle, 256 ns after the pulse.
+
+A sync taken in tick 31 leaves the cycle and valid alone, since the next tick
+is 0 anyway. A sync taken in ticks 1 to 10 restarts the conversion of the
+held sample. Any other sync, and the release of rst_n, clears valid for the
+next code, because that sample did not come from a complete reset and
+amplification.
+
+## References and bias
+
+The benches drive vrefp, vrefn, vcm and vpre from ideal sources behind
+10 ohm, which stands for the ASIC's own reference buffer, and vtest behind
+10 ohm as well. ibias is a 10 uA current source into the pin. clk, rst_n,
+sync and test come through 50 ohm with 0.1 ns edges.
+
+Inside puma_dac, vrefp and vrefn each pass a 1.6 ohm rsil resistor onto
+about 22 pF of MIM decoupling. vcm has no decoupling of its own. The
+comparator's kickback returns through the plates and the references, and
+with 2.4 pF of decoupling it moved low codes against middle ones by about
+2 LSB at fast_hot. The 22 pF holds that within the inject row.
+
+A test chip that bonds the references through a package is not supported
+yet. The package run (`make package`, doc/runs_outside_ci.rst) put 0.5 ohm,
+2 nH and 1 pF at the pin on vrefp, vrefn and vcm, and every ADC code moved
+by 24 to 25 LSB at slow_cold and by 66 to 68 LSB at fast_hot against the
+10 ohm runs. The steps between codes stayed within 2 codes, so the package
+acts as an offset at the decisions. That run predates the 22 pF decoupling
+and has not been repeated on it, and vcm still has none. Off-chip
+decoupling can't help, because the 2 nH lies between it and the die. The
+estimate of that page is at least 20 pF on each of vrefp, vrefn and vcm with
+about 10 ohm of series damping.
+
+## Specification
+
+Every figure below is judged by `signoff` against the locked limits
+(signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml.
+The transistor rows come from the CI run at ed6f2dd. Its record keeps the
+worst figure of each row, so the other corners of a row that was met read
+"met". A cell reads TBD(run) where the figure waits for a run that has not
+been recorded yet.
+
+| Source | What was simulated |
+|---|---|
+| extracted | the CSA core and the injector from their extracted layouts (Magic, capacitance only), the other blocks as schematics with junction areas and estimated wire loads, and the logic in d_cosim (as kit cells in power) |
+| schematic | every block as a schematic |
+| model | the real-number SystemVerilog model, with its parameters from block simulations at the same corner (the CSA core and injector extracted) |
+| RTL | the logic in Icarus |
+| flow | the logic through the kit's OpenROAD flow |
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| enc | at most 4000 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | CI, sheet_enc | met |
+| enc_stretch | at most 2500 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | CI, sheet_enc | missed (stretch) |
+| settle | at most 0.5 LSB | met | met | met | 0.088 | extracted | CI | met |
+| inject | within 3 LSB | met | met | met | -2.62 | extracted | CI | met |
+| inject_mismatch | within 3 LSB, 30 samples | -2.62 (samples 10, 12, 16) | | | | extracted | CI | met |
+| dnl | above -0.9 LSB, 30 samples | | TBD(run) | | | model | TBD(run) | TBD(run) |
+| inl | within 1.5 LSB | TBD(run) | TBD(run) | TBD(run) | TBD(run) | model | TBD(run) | TBD(run) |
+| power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | CI | met |
+| power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | CI | missed (stretch) |
+| model_agreement | within 2 LSB | TBD(run) | TBD(run) | TBD(run) | TBD(run) | model against extracted | TBD(run) | TBD(run) |
+| channel_typical | within 2 % | -0.30 % | | | | extracted | CI | met |
+| channel | within 15 % | -0.30 % | met | no value | +10.6 % | extracted | CI | not measured at slow_hot |
+| stability | at least 60 deg | met | met | met | 63.0 | extracted | CI | met |
+| stability (puma_csa) | at least 60 deg | met | met | met | 63.0 | extracted | CI | met |
+| sample_settle | at most 0.5 LSB | met | 0.128 | met | met | schematic | CI | met |
+| logic_bench | 0 failures | TBD(run) | | | | RTL | TBD(run) | TBD(run) |
+| logic_reset | 0 unknown outputs | TBD(run) | | | | RTL | TBD(run) | TBD(run) |
+| flow_routing | 0 violations | TBD(run) | | | | flow | TBD(run) | TBD(run) |
+| flow_setup | slack at least 0 ns | TBD(run) | | | | flow | TBD(run) | TBD(run) |
+| flow_hold | slack at least 0 ns | TBD(run) | | | | flow | TBD(run) | TBD(run) |
+| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic | CI | open |
+| channel_order (own) | 0 | 0 | 0 | no value | 0 | extracted | CI | not measured at slow_hot |
+| channel_memory (own) | at most 0.5 LSB | met | met | no value | 0.204 | extracted | CI | not measured at slow_hot |
+
+An empty cell is a corner at which the row is not judged. dnl is judged at
+slow_cold alone, power and channel_typical at typical alone, and the logic
+and flow rows once, with no corner.
+
+What is unmet or not measured:
+
+- The stretch rows are missed. ENC is 3995 e at fast_hot against 2500 e, and
+  power is 2.30 mW against 1.2 mW.
+- The channel bench gave no value at slow_hot in the CI run at ed6f2dd. It
+  stopped on a time step of 6e-22 s in the trim cycle, so the trim read code
+  0 and signoff voided the run, and signoff/puma.toml ended SIGNOFF FAIL on
+  that run alone. The channel deck now steps up to 0.4 ns, which ran past
+  that point outside CI, and the next CI run will judge it.
+- adc_code_errors is open after four recorded attempts. Every code reads 12
+  (slow_hot) to 27 (fast_hot) LSB high from the comparator's kickback offset
+  in the converter. In the channel the pedestal trim absorbs that offset, and
+  the code-dependent part left is under 1 LSB between codes 256 and 768.
+- enc keeps only 5 e of margin at fast_hot and 80 e at slow_hot. ENC is an
+  estimate from .noise runs at the reset, amplification and comparator
+  operating points, because ngspice has no periodic noise analysis.
+- The comparator's offset (about +5 mV at typical and slow_cold, -5 mV at
+  fast_hot, and up to 10.9 mV at the capacitor crossings) has no row, because
+  the pedestal trim absorbs it.
+
+## Noise by share
+
+The enc bench gives the input-referred noise of each share, in electrons rms,
+and the comparator in uV at its own input too. The shares add in quadrature.
+The drawn CSA core loses its device names in the extracted netlist, so only
+the schematic blocks' switches are listed. `make noise-table` would list the
+core's devices on the schematic and has not been run.
+
+| Share | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| charge frozen at reset release | 1932 | 1753 | 2143 | 2307 |
+| amplification, sampled on the DAC | 2361 | 2276 | 2732 | 2624 |
+| of which the DAC top switch | 806 | 981 | 1079 | 761 |
+| of which the sampling gate | 577 | 507 | 640 | 616 |
+| reset switch's slow noise | 399 | 443 | 509 | 374 |
+| comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
+| total | 3475 | 3209 | 3920 | 3995 |
+
+These are the figures of run sheet_enc, and the CI run at ed6f2dd gave the
+same ones. The comparator's share is bought with its decision time, 3.4 ns
+at slow_cold, which leaves the SAR loop about 0.46 ns before the setup time
+of the next clk edge.
+
+![ENC by corner and share](enc_corners.png)
+
+## Transfer curve and linearity
+
+The linearity bench ramps the charge in steps of 1/32 LSB through the model
+and finds the first charge of every code. At typical (run sheet_linearity)
+0 pC converts to code 32 after the model's own trim and 4 pC to code 857.
+INL against the best straight line is at most 0.028 LSB. That run has no
+mismatch, and the inl row at every corner waits for TBD(run).
+
+![Model transfer curve and INL at typical](transfer_inl.png)
+
+The dnl bench runs the same ramp in 30 mismatch samples at slow_cold, with
+the DAC's bit weights from transistor DAC benches that carry the kit's
+capacitor mismatch. The histogram holds the DNL of every code of every
+sample, from run dnl30. The dnl row's figure is the lowest of them, TBD(run).
+
+![DNL of every code of 30 mismatch samples at slow_cold](dnl_histogram.png)
+
+The whole channel on transistors at typical converted 0 pC for the trim
+(code 85), then 4, 0, 2, 6 and 0 pC to codes 858, 33, 445, 1023 and 33 (CI
+run at ed6f2dd). 6 pC clips at 1023 as it should.
+
+![CSA output and codes at typical](channel_typical.png)
+
+## Pedestal trim and drift
+
+The precharger starts every amplification below the CSA's reset level, and
+vpre sets how far below. The tester trims vpre per channel from the code of a
+0 pC cycle, because that code includes everything that sets the start level:
+the CSA's reset level, the charge that the reset switch leaves on the input,
+the detector capacitance and the converter's own offset. The trimmed values
+recorded so far lie between 0.24 V (fast_hot) and 0.45 V (typical).
+
+With vpre kept, the pedestal falls as the chip warms, by 0.742 mV or 1.38
+codes per degree at typical (drift runs of doc/runs_outside_ci.rst, spice/ of
+commit 5b4cb42). It moves by 8 codes, a quarter of its distance from code 0,
+in 5.8 degrees, so vpre must be trimmed again whenever the chip's temperature
+has changed by more than 5 degrees since the last trim. A pedestal trimmed to
+32 at 27 C clips at code 0 near 50 C. With the vpre of a typical trim, the
+pedestal sits at 159 at slow_cold and at 50 at slow_hot, which bounds the
+range that the trim must cover for a chip from another lot.
+
+## Tester procedure
+
+A production tester drives clk, rst_n, sync, test, vpre and vtest, reads the
+code while valid is high, and can measure the pad voltage
+(doc/tester_procedure.rst).
+
+1. Pedestal trim. Measure the pad in reset (Vbase), set vpre to
+   (Vbase - 0.2672 V) CF / Cinj with CF / Cinj = 9 / 4, convert a 0 pC cycle
+   and correct vpre by (code - 32) LSB CF / Cinj, 1.21 mV a code. The next
+   0 pC code must lie within 2 codes of 32. A clipped code is corrected the
+   same way and converted again, and a channel still more than 2 codes off
+   after three corrections fails. vpre may only change in ticks 0 to 15.
+2. Re-trim whenever the temperature has moved by more than 5 degrees.
+3. Gain. In test mode, convert four cycles each at vtest = 0.5 V and 1.0 V
+   and take the slope of the mean codes against the ideal Cinj / (CF LSB).
+4. Linearity. In test mode, ramp vtest from 0 to 1 V over 16384 cycles and
+   take DNL and INL from the code histogram.
+
+On the model at typical (run sheet_linearity) the whole procedure took
+5.05 ms of test time. The trim saw code 48 and the pedestal landed on 32.
+The gain was 826 LSB per V, -0.149 % from the capacitor-ratio ideal, and
+the code density gave a lowest DNL of -0.042 LSB and an INL of 0.037 LSB. On
+transistors the inject row holds the half-scale test code within 3 LSB of
+the ideal at every corner and in 30 mismatch samples at typical.
+
+## Crossings
+
+Each block's shortest bench was run outside CI at four corners that the
+specification's ranges allow but the limits leave out (doc/runs_outside_ci.rst,
+spice/ of commit 5b4cb42).
+
+| Corner | Process | Supply | Temp. | Resistors, MIM | Result |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | 1.32 V | 0 C | wcs | stability, settle, sample and comparator met |
+| fast_hot_low | ff | 1.08 V | 85 C | bcs | settle gave 11.7 LSB after a failed operating point; not decided |
+| slow_fast_caps | ss | 1.08 V | 0 C | bcs | every bench met; channel converts 4 pC to 949 and keeps its rows |
+| fast_slow_caps | ff | 1.32 V | 85 C | wcs | every bench met |
+
+At fast_hot_low the settle bench's operating point failed and ngspice went on
+from a transient one, so the miss may belong to the operating point or to the
+CSA at 1.08 V and 85 C on fast devices. It stays open until a run with a
+converged operating point tells them apart. The comparator's offset doubles
+at the two capacitor crossings (about 10.9 mV), which the trim absorbs.
+
+## Layout
+
+The CSA core and the injector are drawn (doc/layout.rst) and simulated
+extracted in every bench. The pictures come from `make layout` through
+tools/plot_layout.py.
+
+![puma_csa_core](layout_puma_csa_core.png)
+
+![puma_injector](layout_puma_injector.png)
+
+## Runs
+
+| Run | Command | Commit | Folder |
+|---|---|---|---|
+| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | ed6f2dd | build/signoff/puma, build/signoff/puma_csa |
+| sheet_enc | `signoff sim signoff/puma.toml enc --samples 0 -j 2 --out build/sheet_enc` | 0e9d8f7 | build/sheet_enc |
+| sheet_linearity | `signoff sim signoff/puma.toml linearity --corner typical --samples 0 --out build/sheet_linearity` | 0e9d8f7 | build/sheet_linearity |
+| dnl30 | `signoff sim signoff/puma.toml dnl -j 2 --out build/m_dnl30` | 0e9d8f7 | build/m_dnl30 |
+| outside CI | `make crossings`, `make drift`, `make package` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
+
+The plots are redrawn from finished runs by
+
+```
+make plots LINEARITY_RUN=build/sheet_linearity DNL_RUN=build/m_dnl30 ENC_RUN=build/sheet_enc
+```
+
+and the channel plot by `make demo`.
