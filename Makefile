@@ -115,15 +115,17 @@ package: build
 	done
 
 # the datasheet's plots from finished signoff sim runs (outside CI), for example
-#   make plots DNL_RUN=build/dnl30 ENC_RUN=build/sheet_enc
+#   make plots DNL_RUN=build/other_dnl_run
+# DNL_OPTIONS=--partial plots a dnl run around samples that gave no value, and names them
 LINEARITY_RUN ?= build/sheet_linearity
-DNL_RUN ?= build/sheet_dnl
+DNL_RUN ?= build/m_dnl30
 ENC_RUN ?= build/sheet_enc
+DNL_OPTIONS ?=
 PYTHON := build/venv/bin/python
 
 plots:
 	$(PYTHON) tools/plot_transfer.py $(LINEARITY_RUN) doc/transfer_inl.png
-	$(PYTHON) tools/plot_dnl.py $(DNL_RUN) doc/dnl_histogram.png
+	$(PYTHON) tools/plot_dnl.py $(DNL_RUN) doc/dnl_histogram.png $(DNL_OPTIONS)
 	$(PYTHON) tools/plot_enc.py $(ENC_RUN) doc/enc_corners.png
 
 # tests of the project's own code: measurement, trim and the logic's testbench

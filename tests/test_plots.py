@@ -59,7 +59,7 @@ def test_dnl_finds_the_lowest_sample_in_either_order(tmp_path, capsys, widths, w
     dnl_run(str(tmp_path), widths)
     assert plot_dnl.main(str(tmp_path), str(tmp_path / "dnl.png"), "slow_cold") == 0
     out = capsys.readouterr().out
-    summary = [line for line in out.splitlines() if line.startswith("2 samples")][0]
+    summary = [line for line in out.splitlines() if line.startswith("2 of 2 samples")][0]
     lowest = float(summary.split("lowest DNL ")[1].split()[0])
     assert lowest == pytest.approx(-0.5, abs=0.01)
     assert f"(sample {worst_sample})" in summary
@@ -75,6 +75,18 @@ def test_dnl_refuses_an_unfinished_or_gapped_run(tmp_path):
         plot_dnl.main(str(tmp_path), str(tmp_path / "dnl.png"), "slow_cold")
     with pytest.raises(model_bench.BenchError, match="no sample folders"):
         plot_dnl.main(str(tmp_path / "nothing"), str(tmp_path / "dnl.png"), "slow_cold")
+
+
+def test_dnl_partial_names_the_sample_without_a_value(tmp_path, capsys):
+    dnl_run(str(tmp_path), (0.75, 0.5, 0.75))
+    write_ramp(str(tmp_path / "spec" / "dnl" / "slow_cold_sample_2" / "ramp.dat"), [1.0], first_code=0)
+    with pytest.raises(model_bench.BenchError, match="sample 2: ramp: fewer than 100 codes"):
+        plot_dnl.main(str(tmp_path), str(tmp_path / "dnl.png"), "slow_cold")
+    assert plot_dnl.main(str(tmp_path), str(tmp_path / "dnl.png"), "slow_cold", partial=True) == 0
+    out = capsys.readouterr().out
+    summary = [line for line in out.splitlines() if line.startswith("2 of 3 samples")][0]
+    assert float(summary.split("lowest DNL ")[1].split()[0]) == pytest.approx(-0.25, abs=0.01)
+    assert "no value from samples 2" in out
 
 
 def test_dnl_against_the_bench_log(tmp_path):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DNL of every code of every mismatch sample of a dnl run: plot_dnl.py RUN PICTURE.png [CORNER]"""
+"""DNL of every code of every mismatch sample of a dnl run: plot_dnl.py RUN PICTURE.png [CORNER] [--partial]"""
 
 import glob
 import os
@@ -20,7 +20,7 @@ DNL_LIMIT = -0.9
 
 
 def sample_folders(run, corner):
-    """Sample folders of the run in sample order; a folder without a ramp fails."""
+    """Sample folders of the run in sample order."""
     pattern = os.path.join(run, "spec", "dnl", f"{corner}_sample_*")
     folders = {}
     for folder in glob.glob(pattern):
@@ -31,11 +31,7 @@ def sample_folders(run, corner):
         raise model_bench.BenchError(f"no sample folders match {pattern}")
     if sorted(folders) != list(range(1, len(folders) + 1)):
         raise model_bench.BenchError(f"samples {sorted(folders)} are not numbered 1 to {len(folders)}")
-    missing = [number for number, folder in sorted(folders.items())
-               if not os.path.exists(os.path.join(folder, "ramp.dat"))]
-    if missing:
-        raise model_bench.BenchError(f"no ramp.dat in samples {missing}: the run is not finished")
-    return [folders[number] for number in sorted(folders)]
+    return [(number, folders[number]) for number in sorted(folders)]
 
 
 def bench_figure(folder):
@@ -48,26 +44,46 @@ def bench_figure(folder):
     return float(found[-1]) if found else None
 
 
-def main(run, picture, corner):
+def sample_dnl(folder):
+    """(first code, last code, lowest DNL, DNL of every code) of one sample."""
+    path = os.path.join(folder, "ramp.dat")
+    if not os.path.exists(path):
+        raise model_bench.BenchError("no ramp.dat, the sample is not finished")
+    charges, codes = read_ramp(path)
+    dnl_min, _, dnl, _ = model_bench.linearity(charges, codes)
+    printed = bench_figure(folder)
+    if printed is not None and abs(printed - dnl_min) > 1e-3:
+        raise model_bench.BenchError(f"{folder}: {dnl_min:.4f} here, {printed} in the bench's log")
+    return codes[0], codes[-1], dnl_min, dnl
+
+
+def main(run, picture, corner, partial=False):
     print(f"run folder: {os.path.abspath(run)}")
     folders = sample_folders(run, corner)
     everything = []
-    lowest = []
-    print("sample  codes     dnl_min_lsb  bench")
-    for folder in folders:
-        charges, codes = read_ramp(os.path.join(folder, "ramp.dat"))
-        dnl_min, _, dnl, _ = model_bench.linearity(charges, codes)
+    lowest = {}
+    void = {}
+    print("sample  codes     dnl_min_lsb")
+    for number, folder in folders:
+        try:
+            first, last, dnl_min, dnl = sample_dnl(folder)
+        except model_bench.BenchError as error:
+            # a sample without a value is plotted around only when asked for
+            if not partial:
+                raise model_bench.BenchError(f"sample {number}: {error}") from None
+            void[number] = str(error)
+            print(f"{number:>6}  no value: {error}")
+            continue
         everything += dnl
-        lowest.append(dnl_min)
-        printed = bench_figure(folder)
-        check = "-" if printed is None else f"{printed:.4f}"
-        if printed is not None and abs(printed - dnl_min) > 1e-3:
-            raise model_bench.BenchError(f"{folder}: {dnl_min:.4f} here, {printed} in the bench's log")
-        number = folder.rsplit("_", 1)[1]
-        print(f"{number:>6}  {codes[0]:>3}-{codes[-1]:<4}  {dnl_min:11.4f}  {check}")
-    worst = min(lowest)
-    print(f"{len(folders)} samples, {len(everything)} codes, lowest DNL {worst:.4f} LSB "
-          f"(sample {folders[lowest.index(worst)].rsplit('_', 1)[1]}), limit above {DNL_LIMIT}")
+        lowest[number] = dnl_min
+        print(f"{number:>6}  {first:>3}-{last:<4}  {dnl_min:11.4f}")
+    if not lowest:
+        raise model_bench.BenchError("no sample gave a value")
+    worst = min(lowest, key=lowest.get)
+    print(f"{len(lowest)} of {len(folders)} samples, {len(everything)} codes, lowest DNL "
+          f"{lowest[worst]:.4f} LSB (sample {worst}), limit above {DNL_LIMIT}")
+    if void:
+        print(f"no value from samples {', '.join(str(number) for number in void)}")
 
     figure, axis = plt.subplots(figsize=(7, 4))
     # the ramp steps by 1/32 LSB, so DNL comes in those steps and the bins follow them
@@ -80,8 +96,10 @@ def main(run, picture, corner):
     axis.set_yscale("log")
     axis.set_xlabel("DNL (LSB)")
     axis.set_ylabel("codes")
-    axis.set_title(f"Model DNL at {corner}, every code of {len(folders)} mismatch samples, "
-                   f"lowest {worst:.3f} LSB", fontsize="medium")
+    title = f"Model DNL at {corner}, every code of {len(lowest)} mismatch samples, lowest {lowest[worst]:.3f} LSB"
+    if void:
+        title += f"\n{len(void)} of {len(folders)} samples gave no value (sample {', '.join(map(str, void))})"
+    axis.set_title(title, fontsize="medium")
     axis.legend(loc="upper left", fontsize="small")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -91,11 +109,13 @@ def main(run, picture, corner):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        print("usage: plot_dnl.py RUN PICTURE.png [CORNER]", file=sys.stderr)
+    arguments = [argument for argument in sys.argv[1:] if argument != "--partial"]
+    if len(arguments) not in (2, 3):
+        print("usage: plot_dnl.py RUN PICTURE.png [CORNER] [--partial]", file=sys.stderr)
         sys.exit(2)
     try:
-        sys.exit(main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "slow_cold"))
+        sys.exit(main(arguments[0], arguments[1], arguments[2] if len(arguments) == 3 else "slow_cold",
+                      partial="--partial" in sys.argv[1:]))
     except (model_bench.BenchError, OSError) as error:
         print(f"plot_dnl: {error}", file=sys.stderr)
         sys.exit(1)

@@ -205,6 +205,9 @@ What is unmet or not measured:
   (slow_hot) to 27 (fast_hot) LSB high from the comparator's kickback offset
   in the converter. In the channel the pedestal trim absorbs that offset, and
   the code-dependent part left is under 1 LSB between codes 256 and 768.
+- The dnl row is not measured. In run dnl30, 29 of 30 samples gave a lowest
+  DNL of -0.313 LSB or more, and sample 21 gave no value because of a trim
+  step in the model's testbench (see Transfer curve and linearity).
 - enc keeps only 5 e of margin at fast_hot and 80 e at slow_hot. ENC is an
   estimate from .noise runs at the reset, amplification and comparator
   operating points, because ngspice has no periodic noise analysis.
@@ -249,8 +252,17 @@ mismatch, and the inl row at every corner waits for TBD(run).
 
 The dnl bench runs the same ramp in 30 mismatch samples at slow_cold, with
 the DAC's bit weights from transistor DAC benches that carry the kit's
-capacitor mismatch. The histogram holds the DNL of every code of every
-sample, from run dnl30. The dnl row's figure is the lowest of them, TBD(run).
+capacitor mismatch. The histogram holds the DNL of every code of the 29
+samples of run dnl30 that gave a value. Their lowest DNL is -0.313 LSB
+(sample 9), and 4 pC converts to code 782 or 783 there, since CF is 9.92 pF
+at slow_cold. The ramp steps by 1/32 LSB, so the DNL comes in steps of
+1/32 LSB.
+
+Sample 21 gave no value, so run dnl30 leaves the dnl row not measured. Its
+trim cycle converted to code 30, below the pedestal of 32, and the model's
+testbench (model/puma_model_tb.sv) computes the trim step from code - 32
+with the code unsigned, so vpre went to 5.2e6 V and every code of the ramp
+read 0. The row waits for a run on a mended testbench, TBD(run).
 
 ![DNL of every code of 30 mismatch samples at slow_cold](dnl_histogram.png)
 
@@ -345,7 +357,10 @@ tools/plot_layout.py.
 The plots are redrawn from finished runs by
 
 ```
-make plots LINEARITY_RUN=build/sheet_linearity DNL_RUN=build/m_dnl30 ENC_RUN=build/sheet_enc
+make plots LINEARITY_RUN=build/sheet_linearity DNL_RUN=build/m_dnl30 ENC_RUN=build/sheet_enc DNL_OPTIONS=--partial
 ```
+
+where `--partial` plots the DNL around samples that gave no value and names
+them in the plot's title. Without it, such a sample stops the plot.
 
 and the channel plot by `make demo`.
