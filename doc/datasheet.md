@@ -246,7 +246,7 @@ The linearity bench ramps the charge in steps of 1/32 LSB through the model
 and finds the first charge of every code. At typical (run sheet_linearity)
 0 pC converts to code 32 after the model's own trim and 4 pC to code 857.
 INL against the best straight line is at most 0.028 LSB. That run has no
-mismatch, and the inl row at every corner waits for TBD(run).
+mismatch, and the inl row's figures at the four corners wait for their run, TBD(run).
 
 ![Model transfer curve and INL at typical](transfer_inl.png)
 
