@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout noise-table crossings drift package plots test deps demo clean
 
 all: build
 
@@ -117,6 +117,20 @@ package: build
 		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
 		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
 	done
+
+# the datasheet's plots from finished signoff sim runs (outside CI), for example
+#   make plots DNL_RUN=build/other_dnl_run
+# DNL_OPTIONS=--partial plots a dnl run around samples that gave no value, and names them
+LINEARITY_RUN ?= build/sheet_linearity
+DNL_RUN ?= build/m_dnl30
+ENC_RUN ?= build/sheet_enc
+DNL_OPTIONS ?=
+PYTHON := build/venv/bin/python
+
+plots:
+	$(PYTHON) tools/plot_transfer.py $(LINEARITY_RUN) doc/transfer_inl.png
+	$(PYTHON) tools/plot_dnl.py $(DNL_RUN) doc/dnl_histogram.png $(DNL_OPTIONS)
+	$(PYTHON) tools/plot_enc.py $(ENC_RUN) doc/enc_corners.png
 
 # tests of the project's own code: measurement, trim and the logic's testbench
 test: deps build
