@@ -247,6 +247,45 @@ Attempt 3d: reference decoupling
   offset in the converter, which the pedestal trim absorbs and the adc row
   counts.
 
+Logic
+-----
+
+Control outputs at the slow corner
+  The controls must leave the logic within 0.45 ns of their clock edge at
+  ss. With the stock flow's defaults (output ports buffered, setup margin
+  0.02 ns) the routed logic had -0.107 ns of setup slack at the slow
+  corner with the 5 % derate: csa_rst -0.107, dac_trk -0.088, dac_top
+  -0.031, dac_bit[7] -0.019 and inj_pre -0.014 ns. The kit's flip-flop alone
+  takes 0.29 to 0.30 ns from clock to output at ss, which leaves about
+  0.15 ns for a gate, a port buffer and the clock's lateness.
+
+  Attempt 1, no buffers on the output ports, so that the flops and gates
+  drive the ports: -0.058 ns.
+
+  Attempt 2, a setup margin of 0.15 ns in the flow, so that repair sizes the
+  port drivers up: -0.007 ns.
+
+  Attempt 3, csa_rst and dac_trk take their falling-edge change from clk
+  itself (csa_rst = reset_rise & (reset_fall | ~clk), dac_trk = track_rise |
+  (track_fall & clk)), because the falling-edge flop behind the clock
+  inverter came 0.054 ns late: -0.039 ns, since dac_trk was now mapped to
+  o21ai_1, which the kit has in one weak size only.
+
+  Attempt 4, o21ai_1 on the flow's don't-use list: +0.016 ns, met. Steps 1,
+  2 and 4 without the RTL change gave -0.019 ns, so the change is needed.
+  The slack is thin, and the slow Liberty is characterised at 125 C, above
+  the specification's 85 C.
+
+Model benches
+-------------
+
+Model trim below code 32
+  In the first 30-run dnl bench at slow_cold, sample 21 trimmed from code
+  30, and the model's testbench subtracted 32 from the unsigned code, which
+  put vpre at 5.2 MV and every code of the ramp at 0. The trim now takes the
+  code as a signed integer. The transistor benches' trim (bench/trim.inc)
+  works in real numbers and never had the fault.
+
 Run time
 --------
 
