@@ -158,6 +158,19 @@ Logic
   about 0.46 ns before the setup time. The comparator bench prints the
   decision time at every corner.
 
+  The stock flow (flow/run.sh) places and routes the logic and times it at
+  the kit's slow (1.08 V, 125 C) and fast Liberty with a 5 % derate. Its SDC
+  counts the 0.45 ns from the registers' mean clock arrival, about 0.5 ns
+  after the clk pin at slow, while the benches' bridges count it from the
+  pin, so the routed logic is up to 0.55 ns later at its pins than the
+  benches assume (doc/design_review.rst, G2). csa_rst and dac_trk take their
+  falling-edge change straight from clk (csa_rst = reset_rise & (reset_fall
+  | ~clk), dac_trk = track_rise | (track_fall & clk)), because a
+  falling-edge flop behind the clock inverter is too late for the budget.
+  The gates stay free of glitches while the rising-edge flops change at
+  least 0.1 ns after clk reaches them, which the flow's STA checks at both
+  corners.
+
 Noise budget
 ------------
 

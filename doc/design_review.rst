@@ -75,7 +75,8 @@ the run named in the README, or the pending row that keeps the item open.
      - valid low for the first code after rst_n and after a sync outside
        ticks 1 to 10.
      - make logic-test: rst_n release, syncs at ticks 0, 5, 10, 11, 14 and
-       20. 16567 checks passed, 0 failed. The logic_bench row of signoff waits for the model.
+       20. 16567 checks passed, 0 failed. The logic bench around the model
+       (logic_bench row) repeats these cases with the channel's codes.
    * - R9
      - 110 runs of 3 minutes exceed the CI budget.
      - medium
@@ -95,8 +96,9 @@ the run named in the README, or the pending row that keeps the item open.
      - high
      - The kit cells' worst delays at ss, 1.08 V, 85 C (0.45 ns clock to
        output, 0.5 ns cmp setup) are in the d_cosim bridges at every corner.
-     - adc, inject and channel at every corner. The channel, inject and adc benches run with these delays. With them, and the comparator's 2.9 ns at slow_cold from a run of bench/comparator.sp, the loop keeps about 1 ns. The flow's boundary
-       constraints are listed as flow_constraints.
+     - adc, inject and channel at every corner. The channel, inject and adc benches run with these delays. With them, and the comparator's 2.9 ns at slow_cold from a run of bench/comparator.sp, the loop keeps about 1 ns. The flow's SDC carries
+       the same budgets (flow_setup, flow_hold); G2 and G3 below say how
+       they differ from the bridges' delays.
    * - C3
      - Parked with its top plate open, the DAC keeps the previous sample, so
        the reconnect charge at tick 12 depends on the previous pulse.
@@ -212,8 +214,8 @@ cases at the worst corner by hand. The findings and what was done:
      - high
      - No fix: at slow_cold the MIM is at cap_wcs (CF about 9.9 pF), so
        4 pC ends at 0.67 V. The INL over the range is the linearity row's,
-       which waits for the model.
-     - channel at slow_cold (4 pC code); inl row, pending.
+       on the model with each corner's open-loop curve.
+     - channel at slow_cold (4 pC code); linearity at every corner (inl).
    * - P4
      - The SAR loop keeps 0.46 ns at slow_cold, not 0.8 ns, because the
        strobe also leaves the logic 0.45 ns after the clock edge.
@@ -237,4 +239,82 @@ cases at the worst corner by hand. The findings and what was done:
      - vcm is not in the levels table.
      - low
      - Added.
+     - doc/architecture.rst.
+
+Review of the logic's output gating and the flow
+------------------------------------------------
+
+To meet the 0.45 ns output budget in the stock flow, csa_rst and dac_trk
+now take their falling-edge change from clk itself (doc/failures.rst, Logic).
+This change and the flow's SDC were reviewed by a reviewer who had no part
+in them, from the RTL before and after, doc/architecture.rst, the d_cosim
+bridges, both logic testbenches and flow/. The reviewer ran make logic-test,
+make logic-bench, a random comparison of the old and new logic at zero delay
+(about 40 M comparisons, no mismatch and no extra toggles), one run of
+flow/run.sh and short OpenSTA reports on its result, and no analog bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - G1
+     - At the rising edge of tick 0, reset_rise rises while ~clk falls and
+       track_rise falls while clk rises, at the sample instant. The gates
+       stay clean only while clk reaches them before the flop outputs, a
+       margin that one tree build gave (0.12 ns at fast) and that the
+       glitch checks held at 0 ps.
+     - medium
+     - The flow's STA holds each glitch check to 0.1 ns, and counts it in
+       the hold slack. A gate-level simulation with the routed delays is
+       not built.
+     - flow (flow_hold): 0.023 ns at fast, the glitch checks setting it.
+       Gate-level simulation: pending (logic_pin_delays).
+   * - G2
+     - The SDC counts the 0.45 ns from the registers' mean clock arrival,
+       the bridges from the clk pin. At slow the routed logic puts csa_rst
+       out 1.003 ns and dac_top 0.946 ns after the pin, so the DAC trials
+       have about 0.5 ns less to settle than in the benches.
+     - medium
+     - None yet. The channel benches with the routed delays from the pin
+       are not run.
+     - pending (logic_pin_delays).
+   * - G3
+     - cmp at 7.8 ns from the reference flop's clock is 8.37 ns after the
+       pin at slow, and the routed path needs cmp about 0.75 ns before the
+       edge against the bridges' 0.5 ns. With the strobe at 5.3 ns and a
+       3.4 ns decision, the loop keeps 0.15 to 0.2 ns instead of 0.46 ns.
+     - medium
+     - None yet, as G2.
+     - pending (logic_pin_delays).
+   * - G4
+     - No duty-cycle or jitter term in the SDC. Gating with clk adds no new
+       duty-cycle dependence, but the strobe loop's margin is about 5 % of
+       duty cycle.
+     - medium-low
+     - None. The datasheet asks for a 50 % clock.
+     - doc/datasheet.md (pins, clk).
+   * - G5
+     - False paths from reset_fall, track_fall and strobe_window to the
+       ports, and no min-delay check on csa_rst, dac_trk and cmp_strobe,
+       leave only the glitch checks against early arrival.
+     - low
+     - Kept. Those flops change half a period ahead of the opposite edge.
+     - flow (flow_hold, glitch checks).
+   * - G6
+     - The SPEF is scaled by capacitance only (1.12 and 0.88), and the
+       10 fF port load is assumed, not routed.
+     - low
+     - Stated in doc/architecture.rst and the datasheet.
+     - flow at both corners.
+   * - G7
+     - doc/architecture.rst said ss, 1.08 V and 85 C for the logic, while
+       the kit's slow Liberty is at 125 C, and did not say how csa_rst and
+       dac_trk change.
+     - low
+     - doc/architecture.rst, Logic, corrected.
      - doc/architecture.rst.

@@ -16,7 +16,9 @@ set_timing_derate -late 1.05
 # Glitch checks on the gates that pass clk to csa_rst, dac_trk and cmp_strobe.
 # OpenSTA infers none on these cells, so each data input of such a gate must
 # change after the clock edge at the gate's clock input. A data check holds
-# against the edge before by default, hence the multicycle of -1.
+# against the edge before by default, hence the multicycle of -1. The 0.1 ns
+# margin covers the input slews and a tree built another way, since the flow's
+# own repair never sees these checks.
 suppress_message STA 1551
 set registers {}
 foreach cell [all_registers -cells] { lappend registers [get_full_name $cell] }
@@ -47,7 +49,7 @@ foreach name $gates {
   }
   foreach clock_pin $clock_pins {
     foreach data_pin $data_pins {
-      set_data_check -from $clock_pin -to $data_pin -hold 0
+      set_data_check -from $clock_pin -to $data_pin -hold 0.1
       set_multicycle_path -hold -1 -to $data_pin
       incr glitch_checks
     }
