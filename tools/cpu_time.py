@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""CPU time of each bench run under a signoff output folder, from ngspice's 'rusage time' line."""
+"""CPU time of each bench run under a signoff output folder: ngspice's analysis time for deck
+benches, and the cpu_s line that tools/timed.py adds to a command bench's log."""
 
 import collections
 import os
 import re
 import sys
 
+COMMAND = re.compile(r"^cpu_s = ([0-9.]+)$", re.MULTILINE)
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 TRAN = re.compile(r"^\s*\.?tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -33,12 +35,20 @@ def bench_times(root):
     times = collections.defaultdict(list)
     untimed = []
     for folder, _, files in os.walk(root):
-        if "run.log" not in files or "run.sp" not in files:
-            continue
         parts = folder.split(os.sep)
-        if "spec" not in parts:
+        if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
             continue
         bench = parts[parts.index("spec") + 1]
+        if "command.log" in files:
+            with open(os.path.join(folder, "command.log"), errors="replace") as handle:
+                found = COMMAND.findall(handle.read())
+            if found:
+                times[bench].append((float(found[-1]), None))
+            else:
+                untimed.append(folder)
+            continue
+        if "run.log" not in files or "run.sp" not in files:
+            continue
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             found = PATTERN.findall(handle.read())
         with open(os.path.join(folder, "run.sp"), errors="replace") as handle:
