@@ -8,11 +8,11 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test layout noise-table crossings drift package test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test layout extracted noise-table crossings drift package test deps demo clean
 
 all: build
 
-build: logic-cosim logic-netlist model layout
+build: logic-cosim logic-netlist model layout extracted
 
 logic-cosim: $(BUILD)/puma_logic.vvp
 
@@ -54,6 +54,19 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mark_resistors.py
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@ || { tail -5 $(@D)/$*.log; exit 1; }
 	klayout -zz -r layout/mark_resistors.py -rd gds=$@
+
+# extracted CSA core with its fingers merged, for the benches (doc/run_time.rst)
+# signoff extract refuses a configuration whose extracted netlist is not there yet,
+# so Magic's netlist is taken from a copy of signoff/puma.toml without that key.
+MERGED := build/extracted_merged
+
+extracted: $(MERGED)/puma_csa_core.spice
+
+$(MERGED)/puma_csa_core.spice: build/layout/puma_csa_core.gds spice/puma_csa_core.spice signoff/puma.toml tools/merge_fingers.py
+	mkdir -p $(@D)
+	grep -v '^extracted = ' signoff/puma.toml > $(@D)/magic.toml
+	signoff extract $(@D)/magic.toml puma_csa_core --out $(@D)/log --to $(@D)/magic
+	python3 tools/merge_fingers.py $(@D)/magic/puma_csa_core.spice $@
 
 # enc with the CSA core's devices listed, on the schematic (outside CI)
 NOISE_DEVICES := xcsa.xcore.xm1.nsg13_lv_nmos xcsa.xcore.xmf.nsg13_lv_pmos xcsa.xcore.xml.nsg13_lv_nmos xcsa.xcore.xmr.nsg13_lv_nmos

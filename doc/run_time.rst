@@ -381,3 +381,83 @@ point's first guess, and inject prints its 0 pC code as its pedestal. The
 convergence comparison above was made with the trimmed inject deck. The
 untrimmed deck, whose pedestal sits near code 73, has not been compared at
 tighter tolerances.
+
+Merged fingers of the extracted core
+------------------------------------
+
+Magic writes every finger of the drawn CSA core as a device of its own, 339
+transistors where the schematic has 34, and every bench that holds the core
+spends most of its device evaluation on them. ``make build`` therefore runs
+tools/merge_fingers.py on Magic's netlist and writes
+build/extracted_merged/puma_csa_core.spice, which both sign-off
+configurations name as the core's ``extracted`` netlist. Fingers are merged
+when they have the same model, gate, bulk, drain and source pair (in either
+order) and the same w, l and every other parameter but the junction terms.
+The merged device has w equal to the fingers' total width and ng equal to
+their number, and its as, ad, ps and pd are the sums of its fingers' terms on
+each net. Every capacitor and resistor of Magic's netlist is kept as it is.
+lvs matches the merged netlist (51 devices and 7 ports, as before), and pex
+reports the same 2517 fF of wiring.
+
+signoff extract refuses a configuration whose ``extracted`` file does not
+exist yet, so the Makefile extracts Magic's netlist from a copy of
+signoff/puma.toml without that key.
+
+The kit's device cards divide the outer fringe capacitance by the number of
+fingers (cfrw is 2e-16 / ng for the NMOS and 1e-16 / ng for the PMOS), so a
+device with ng fingers carries the fringe of one finger only, as in the
+schematic. Magic's netlist gives every finger its own fringe. The merged core
+therefore has less gate overlap capacitance than Magic's, for example 118 fF
+less from gate to source and again from gate to drain on the input device,
+and 10 fF less on either side of the reset switch. The smaller feedthrough of
+the reset switch lowers the CSA output after reset by 1.9 mV, which moves
+every code of inject by 3 and the trim code of channel by 3, and leaves the
+figures as they are. Written with ``--multiplier`` (one finger's w, and m
+equal to the number of fingers), the merged netlist keeps Magic's fringe and
+gave every figure and code of Magic's netlist in the runs below.
+
+In mismatch runs the kit draws a threshold and a mobility offset for each
+instance, with a sigma that falls as the square root of its total area, so a
+merged device has the spread of the mean of its fingers, which is right for
+parallel fingers. The kit's width and length offsets (4 nm and 2 nm) are
+drawn once for each instance, though, as in the schematic, where Magic's
+netlist averages them over the fingers. This matters only for short devices.
+On the 0.13 um input device at its operating point (0.41 V gate, 0.3 V
+drain, typical) 150 draws gave a current spread of 1.0 % for Magic's 60
+fingers and 5.2 % for the merged device (5.0 % with ``--multiplier``), and
+with the length offset set to zero all three gave 0.9 to 1.1 %. The merged
+netlist therefore overstates the input device's mismatch, as the schematic
+does. The width offset, which the merged netlist understates, is under
+0.1 % of any finger's width in either netlist.
+
+Runs at typical with ``--samples 0`` on one core each, on the same build:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 14 14
+
+   * - Bench
+     - Magic's netlist
+     - Merged (ng)
+     - CPU s, Magic's
+     - CPU s, merged
+   * - inject
+     - codes 85, 497, error_lsb -1.6178
+     - codes 82, 494, error_lsb -1.6178
+     - 347
+     - 167
+   * - channel
+     - trim code 85, gain_error_pct -0.29907, memory_lsb 0.036562
+     - trim code 82, gain_error_pct -0.29907, memory_lsb 0.036557
+     - 865
+     - 405
+   * - enc
+     - 3474.6 e
+     - 3443.1 e
+     - 190
+     - 42
+   * - stability (four corners)
+     - 63.03 to 71.60 deg
+     - 63.67 to 72.17 deg
+     - 272
+     - 171
