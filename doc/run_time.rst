@@ -461,3 +461,12 @@ Runs at typical with ``--samples 0`` on one core each, on the same build:
      - 63.67 to 72.17 deg
      - 272
      - 171
+   * - power
+     - 2.2960 mW
+     - 2.2963 mW
+     - 407
+     - 400
+
+The stability times are the sums over the four corners. Power spends its
+time in the 160 kit cells of the logic, so the merged core saves it nothing.
+With ``--multiplier`` inject took 189 CPU s and enc 78, on a more loaded machine.
