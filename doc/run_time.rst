@@ -469,4 +469,5 @@ Runs at typical with ``--samples 0`` on one core each, on the same build:
 
 The stability times are the sums over the four corners. Power spends its
 time in the 160 kit cells of the logic, so the merged core saves it nothing.
-With ``--multiplier`` inject took 189 CPU s and enc 78, on a more loaded machine.
+Run side by side at a later time, inject took 197 CPU s in either form, and
+enc 50 CPU s with ng and 68 with ``--multiplier``.
