@@ -409,12 +409,14 @@ device with ng fingers carries the fringe of one finger only, as in the
 schematic. Magic's netlist gives every finger its own fringe. The merged core
 therefore has less gate overlap capacitance than Magic's, for example 118 fF
 less from gate to source and again from gate to drain on the input device,
-and 10 fF less on either side of the reset switch. The smaller feedthrough of
-the reset switch lowers the CSA output after reset by 1.9 mV, which moves
-every code of inject by 3 and the trim code of channel by 3, and leaves the
-figures as they are. Written with ``--multiplier`` (one finger's w, and m
-equal to the number of fingers), the merged netlist keeps Magic's fringe and
-gave every figure and code of Magic's netlist in the runs below.
+and 10 fF less on either side of the reset switch. The CSA output after
+reset is 1.9 mV lower, most of it from the reset switch's feedthrough (10 fF
+swinging 1.2 V into the 9 pF of CF is 1.3 mV). This moves every code of
+inject by 3 (5 at fast_hot) and the trim code of channel by 3, and leaves
+the figures as they are. Written with ``--multiplier`` (one finger's w, and
+m equal to the number of fingers), the merged netlist keeps Magic's fringe
+and gave Magic's codes and figures to the printed digits in inject and enc
+at typical and in stability at all four corners.
 
 In mismatch runs the kit draws a threshold and a mobility offset for each
 instance, with a sigma that falls as the square root of its total area, so a
@@ -430,7 +432,8 @@ netlist therefore overstates the input device's mismatch, as the schematic
 does. The width offset, which the merged netlist understates, is under
 0.1 % of any finger's width in either netlist.
 
-Runs at typical with ``--samples 0`` on one core each, on the same build:
+Runs at typical, unless named, with ``--samples 0`` on one core each, on the
+same build:
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +449,11 @@ Runs at typical with ``--samples 0`` on one core each, on the same build:
      - codes 82, 494, error_lsb -1.6178
      - 347
      - 167
+   * - inject (fast_hot)
+     - codes 96, 507, error_lsb -2.6178
+     - codes 91, 502, error_lsb -2.6178
+     - 298
+     - 182
    * - channel
      - trim code 85, gain_error_pct -0.29907, memory_lsb 0.036562
      - trim code 82, gain_error_pct -0.29907, memory_lsb 0.036557
