@@ -337,6 +337,16 @@ def transitions(charges, codes):
     return first
 
 
+def best_line_inl(levels, points):
+    """Distance of each code's transition from the best straight line, in LSB."""
+    count = len(levels)
+    mean_x = sum(levels) / count
+    mean_y = sum(points) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, points)) / \
+        sum((x - mean_x) ** 2 for x in levels)
+    return [(y - (mean_y + slope * (x - mean_x))) / slope for x, y in zip(levels, points)]
+
+
 def linearity(charges, codes):
     """(lowest DNL, largest absolute INL) in LSB over the codes inside the ramp."""
     first = transitions(charges, codes)
@@ -347,12 +357,7 @@ def linearity(charges, codes):
     points = [first[level] for level in levels]
     step = (points[-1] - points[0]) / (len(levels) - 1)
     dnl = [(points[i + 1] - points[i]) / step - 1 for i in range(len(points) - 1)]
-    count = len(levels)
-    mean_x = sum(levels) / count
-    mean_y = sum(points) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, points)) / \
-        sum((x - mean_x) ** 2 for x in levels)
-    inl = [(y - (mean_y + slope * (x - mean_x))) / slope for x, y in zip(levels, points)]
+    inl = best_line_inl(levels, points)
     return min(dnl), max(abs(value) for value in inl), dnl, inl
 
 
@@ -386,13 +391,7 @@ def code_density(codes):
     edges = [0.0]
     for value in dnl:
         edges.append(edges[-1] + value + 1)
-    levels = list(range(len(edges)))
-    count = len(levels)
-    mean_x = sum(levels) / count
-    mean_y = sum(edges) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, edges)) / \
-        sum((x - mean_x) ** 2 for x in levels)
-    inl = [(y - (mean_y + slope * (x - mean_x))) / slope for x, y in zip(levels, edges)]
+    inl = best_line_inl(list(range(len(edges))), edges)
     return min(dnl), max(abs(value) for value in inl)
 
 

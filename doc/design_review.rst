@@ -81,7 +81,11 @@ the run named in the README, or the pending row that keeps the item open.
      - 110 runs of 3 minutes exceed the CI budget.
      - medium
      - 200 core-minutes with faults.
-     - CI prints each bench's CPU time. Missed: the run of .ci/run at commit ed6f2dd took 396 core-minutes of analysis, 278 of them in inject's 34 runs, because the extracted core has 339 transistors against the schematic's 34 (README, doc/run_time.rst). Open in signoff/pending (ci_time).
+     - CI prints each bench's CPU time, command benches included. Missed:
+       the run of .ci/run at commit 5d8426b took 35.9 minutes on 8 cores and
+       239 core-minutes of analysis, 117 of them in inject's 34 runs, with
+       the extracted core's fingers merged (396 at ed6f2dd before the
+       merge). Open in signoff/pending (ci_time).
    * - C1
      - The reset switch's thermal noise freezes about 2250 e on the input at
        slow_hot, which the 300 e budget for switches leaves out; weighting

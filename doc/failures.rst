@@ -324,3 +324,18 @@ Codes at fast_hot
   give 33, so inject reads -2.62 LSB there against -1.62 LSB converged, and
   channel's unclipped codes are one higher (gain unchanged). The cost of
   reltol 1e-4, about twice the iterations, was not taken.
+
+CI time
+  The issue's limit is 25 minutes on 8 cores, and the project aims at 200
+  core-minutes of analysis. The run of .ci/run at commit ed6f2dd took 60
+  minutes and 396 core-minutes, 278 of them in inject's 34 runs, after the
+  step limit and tolerance changes above. Merging the fingers of the
+  extracted CSA core (339 transistors into 34 devices written with m,
+  doc/run_time.rst) halved inject and channel. The run at commit 5d8426b,
+  which adds the model benches (51 core-minutes), the logic bench and the
+  flow, took 35.9 minutes and 239 core-minutes, still over both. inject
+  (117 core-minutes) and channel (33) are the largest. Not tried yet: fewer
+  Newton iterations in the quiet ticks of the converting decks, and sharing
+  one transistor channel run between channel and agree, which the rule that
+  benches share no results forbids in its simple form.
+

@@ -156,26 +156,26 @@ On the model
 The linearity bench (bench/model_bench.py) runs the procedure on the
 real-number model with the parameters of each corner, after the ramp that
 gives its own inl row. The model has no noise in these runs, and leaves out
-the converter's code-dependent error (signoff/pending). From
-``signoff sim signoff/puma.toml linearity --corner
-typical,slow_cold,slow_hot,fast_hot --samples 0`` at commit 0e9d8f7:
+the converter's code-dependent error (signoff/pending). From the CI run
+(``bash .ci/run`` on a fresh clone of commit 5d8426b, the linearity
+bench's command logs):
 
 ==========  =====  ========  ===========  ==========  ========  ========
 Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max
             code   code      (codes/V)    (%)         (LSB)     (LSB)
 ==========  =====  ========  ===========  ==========  ========  ========
-typical     48     32        826          -0.149      -0.042    0.037
-slow_cold   44     32        826          -0.149      -0.042    0.044
-slow_hot    41     32        826          -0.149      -0.042    0.122
-fast_hot    32     32        826          -0.149      -0.043    0.038
+typical     48     32        826          -0.149      -0.042    0.034
+slow_cold   44     32        826          -0.149      -0.042    0.051
+slow_hot    41     32        826          -0.149      -0.042    0.119
+fast_hot    32     32        826          -0.149      -0.043    0.042
 ==========  =====  ========  ===========  ==========  ========  ========
 
 The gain does not move with the corner because Cinj and CF are MIM
 capacitors of one kind, whose ratio the corners keep, and the CSA's
 open-loop gain leaves a fraction of a code over the range. The DNL and
-INL by code density agree with the inl row's ramp of charge (0.021 to
-0.037 LSB) within the density method's resolution of about 0.05 LSB at
+INL by code density agree with the inl row's ramp of charge (0.022 to
+0.039 LSB) within the density method's resolution of about 0.1 LSB at
 19 hits a code. Beside the transistors: the inject bench's error_lsb
 (half-scale test code against the ideal, README) was -1.62 LSB at typical
-and -2.62 LSB at fast_hot, about -0.4 % and -0.6 % of gain at vtest
+and -2.62 LSB at fast_hot in the same run, about -0.4 % and -0.6 % of gain at vtest
 0.5 V, which the model does not show because it has no comparator kickback.

@@ -9,10 +9,13 @@ finds the code. A precharger steps a 4 pF injection capacitor at the start of
 each amplification, so the output starts below the reset level and the whole
 4 pC range lands where the folded cascode keeps its gain. In test mode the same
 injector delivers a known charge, which lets a production tester check the gain
-with no particle source.
+and linearity with no particle source (doc/tester_procedure.rst). The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The circuits are hand-written SPICE on the PDK's sg13_lv devices, rhigh, rppd
-and cap_cmim, and the logic is SystemVerilog. The CSA core and the injector are
+and cap_cmim, and the logic is SystemVerilog, placed and routed by the stock
+OpenROAD flow (flow/). A real-number SystemVerilog model of the channel
+(model/) takes its parameters from block simulations at each corner. The CSA core and the injector are
 drawn by Magic Tcl scripts from the kit's device generators (layout/), and
 every bench simulates them extracted.
 
@@ -36,31 +39,58 @@ every bench simulates them extracted.
 ## Results
 
 Every figure below comes from one run: `bash .ci/run` on a fresh clone of
-commit ed6f2dd on 2026-12-22 (the spec/values.csv of build/signoff/puma and
-build/signoff/puma_csa). The CSA core and the injector are simulated from
-their extracted layouts (Magic, capacitance only), the other blocks as
+commit 5d8426b on 2026-12-22 (the spec/values.csv and command logs of
+build/signoff/puma and build/signoff/puma_csa). The CSA core and the
+injector are simulated from their extracted layouts (Magic, capacitance
+only, the core's fingers merged as in doc/run_time.rst), the other blocks as
 schematics with junction areas and estimated wire loads, and the logic in
-d_cosim except in the power bench, where it runs as kit cells.
+d_cosim except in the power bench, where it runs as kit cells. signoff
+prints "on the schematic" for every transistor row, because the blocks
+without a layout are schematics. The model rows run the real-number model
+(model/) with parameters from block simulations at the same corner, the
+logic rows the RTL in Icarus, and the flow rows the routed logic.
 
-| Row | Figure | Limit | Corners | Worst (where) | Status |
-|---|---|---|---|---|---|
-| enc | ENC, .noise estimate with reset-and-sample weighting, comparator included | at most 4000 e | all four | 3995 e (fast_hot) | met |
-| enc_stretch | the same | at most 2500 e | all four | 3995 e (fast_hot) | missed (stretch) |
-| settle | CSA output 150 ns after 4 pC, against its final value | at most 0.5 LSB | all four | 0.088 LSB (fast_hot) | met |
-| inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -2.62 LSB (fast_hot) | met |
-| inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -2.62 LSB (samples 10, 12, 16) | met |
-| power | channel power while converting | at most 2.5 mW | typical | 2.30 mW | met |
-| power_stretch | the same | at most 1.2 mW | typical | 2.30 mW | missed (stretch) |
-| channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.30 % | met |
-| channel | the same | within 15 % | all four | +10.6 % (fast_hot); slow_hot gave no value | not measured at slow_hot |
-| stability | lower phase margin of the CSA loop | at least 60 deg | all four | 63.0 deg (fast_hot) | met |
-| stability (puma_csa) | the same, in the configuration of the drawn cells | at least 60 deg | all four | 63.0 deg (fast_hot) | met |
-| sample_settle | DAC bottom plates one subcycle after a step | at most 0.5 LSB | all four | 0.128 LSB (slow_cold) | met |
-| channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.204 LSB (fast_hot); slow_hot gave no value | not measured at slow_hot |
-| channel_order (own) | codes out of order, or 6 pC not at 1023 | 0 | all four | 0; slow_hot gave no value | not measured at slow_hot |
-| adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 at every corner, codes 12 (slow_hot) to 27 (fast_hot) LSB high | open |
-| dnl, inl, model_agreement | on the real-number model | | | | not built |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | logic bench and flow | | | | not built |
+| Row | Figure | Limit | Corners | Worst (where) | Source | Status |
+|---|---|---|---|---|---|---|
+| enc | ENC, .noise estimate with reset-and-sample weighting, comparator included | at most 4000 e | all four | 3995 e (fast_hot) | transistors | met |
+| enc_stretch | the same | at most 2500 e | all four | 3995 e (fast_hot) | transistors | missed (stretch) |
+| settle | CSA output 150 ns after 4 pC, against its final value | at most 0.5 LSB | all four | 0.088 LSB (fast_hot) | transistors | met |
+| inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -2.62 LSB (fast_hot) | transistors | met |
+| inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -1.62 LSB (every sample) | transistors | met |
+| dnl | lowest DNL over 0 to 4 pC, 30 mismatch samples | above -0.9 LSB | slow_cold | -0.313 LSB (sample 9) | model, DAC weights from transistor benches | met |
+| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 0.039 LSB (slow_hot) | model | met |
+| model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | 2 LSB (slow_hot); 0, 1, 1 at typical, slow_cold, fast_hot | model and transistors | met, at the limit |
+| power | channel power while converting | at most 2.5 mW | typical | 2.30 mW | transistors, logic as kit cells | met |
+| power_stretch | the same | at most 1.2 mW | typical | 2.30 mW | the same | missed (stretch) |
+| channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.30 % | transistors | met |
+| channel | the same | within 15 % | all four | +10.6 % (fast_hot); -9.4 % and -9.6 % at the slow corners | transistors | met |
+| stability | lower phase margin of the CSA loop | at least 60 deg | all four | 63.0 deg (fast_hot) | transistors | met |
+| stability (puma_csa) | the same, in the configuration of the drawn cells | at least 60 deg | all four | 63.0 deg (fast_hot) | transistors | met |
+| sample_settle | DAC bottom plates one subcycle after a step | at most 0.5 LSB | all four | 0.128 LSB (slow_cold) | transistors | met |
+| logic_bench | failed checks of the logic bench around the model | 0 | once | 0 | RTL in Icarus | met |
+| logic_reset | outputs unknown after reset | 0 | once | 0 | RTL in Icarus | met |
+| flow_routing | violations left in the routed logic | 0 | once | 0 | stock OpenROAD flow | met |
+| flow_setup | worst setup slack, slow and fast, 5 % derate | at least 0 ns | once | 0.016 ns (slow) | stock OpenROAD flow | met |
+| flow_hold | worst hold slack, slow and fast, 5 % derate | at least 0 ns | once | 0.023 ns (fast, a glitch check) | stock OpenROAD flow | met |
+| channel_order (own) | codes out of order, or 6 pC not at 1023 | 0 | all four | 0 | transistors | met |
+| channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.202 LSB (fast_hot) | transistors | met |
+| adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 at every corner | transistors | open |
+
+signoff/puma.toml ended SIGNOFF OPEN, with adc_code_errors as its only
+failed row, which signoff/pending lists, and its three planted faults
+caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short by
+inl at 34.1 to 35.1 LSB over the corners, logic_park_late by logic_bench
+with 8708 failed checks). signoff/puma_csa.toml ended
+SIGNOFF PASS (zero DRC errors, LVS match on the merged netlist, its
+stability row met at every corner, the layout fault caught).
+
+The agree bench also converts 0 and 4 pC. The model and the transistors
+gave 32 and 33 at 0 pC at every corner, and at 4 pC 857 and 858 (typical),
+783 and 783 (slow_cold), 783 and 781 (slow_hot) and 948 and 948 (fast_hot).
+At 2 pC the model reads 0 to 2 codes high. The transistors' converter bows
+by about 1 LSB over the range (doc/design_review.rst, L3), which the model
+leaves out until a bench measures it (model_converter_error in
+signoff/pending), so model_agreement sits at its limit at slow_hot.
 
 Rows that keep less than the 20 % margin aimed at, and why:
 
@@ -69,14 +99,17 @@ Rows that keep less than the 20 % margin aimed at, and why:
   row failed (doc/failures.rst, channel noise, attempts 3 and 4). The
   comparator's share (1360 to 1900 e) is bought with its decision time,
   which leaves the SAR loop 0.46 ns at slow_cold.
-- inject is -2.62 LSB at fast_hot (codes 96 and 507) and in three of the
-  30 mismatch samples. The comparator's kickback moves low codes against
-  middle ones, and the codes are whole numbers, so one code either way moves
-  the figure by 1 LSB.
+- inject is -2.62 LSB at fast_hot (codes 96 and 507). The comparator's
+  kickback moves low codes against middle ones, and the codes are whole
+  numbers, so one code either way moves the figure by 1 LSB.
+- model_agreement is at 2 LSB at slow_hot, for the reason above.
 - stability keeps 5 % at fast_hot, where the reset loop's margin falls as
   the load grows.
 - power keeps 8 %. The CSA takes 1.88 mW of the 2.30 mW, and its current
   sets both the settling and the noise.
+- flow_setup keeps 16 ps at the slow corner (kit Liberty at 125 C), and
+  flow_hold 23 ps, the 0.1 ns margin of the glitch checks on csa_rst and
+  dac_trk taken off (doc/design_review.rst, G1).
 
 ### Noise by source
 
@@ -101,13 +134,13 @@ it was not run on this design.
 | Block | Power (mW) |
 |---|---|
 | CSA (vdda and its reset driver) | 1.881 |
-| comparator | 0.270 |
-| logic (160 kit cells) | 0.103 |
+| comparator | 0.269 |
+| logic (160 kit cells) | 0.105 |
 | DAC drivers | 0.029 |
 | references and level pins | 0.008 |
 | sampling gate | 0.003 |
 | injector | 0.002 |
-| total | 2.296 |
+| total | 2.298 |
 
 The power bench measures each block through its own supply ammeter, at
 typical over one converting cycle.
@@ -115,26 +148,21 @@ typical over one converting cycle.
 ### Channel at typical
 
 At typical the channel bench converted 0 pC for the trim (code 85), then
-gave codes 858, 33, 445, 1023 and 33 for 4, 0, 2, 6 and 0 pC, plotted below
+gave codes 858, 33, 444, 1023 and 33 for 4, 0, 2, 6 and 0 pC, plotted below
 by tools/plot_channel.py from the same run's waveforms. The trim moved vpre
 so that the pedestal landed on code 33.
 
 ![CSA output and codes at typical](doc/channel_typical.png)
 
-In that run the channel bench stopped at slow_hot on a time step of
-6e-22 s at 66 ns, in cycle 0, so its trim read code 0 and signoff voided the
-run, and signoff/puma.toml ended SIGNOFF FAIL on that one run. The channel
-deck was changed after the run (doc/failures.rst, channel at slow_hot); the
-channel figures above are those of the other three corners.
-signoff/puma_csa.toml ended SIGNOFF PASS (zero DRC errors, LVS match, its
-stability row met at every corner, the layout fault caught).
+### Run time
 
-The run took 60 minutes on 8 cores shared with other simulations, and the
-benches 396 core-minutes of analysis by tools/cpu_time.py, inject's 34 runs
-alone 278 of them. That is well over the 200 core-minutes the project aims
-at. The extracted CSA core is the main cause: Magic writes each finger as its
-own device, 339 transistors against 34 in the schematic, and device
-evaluation takes 85 % of a transient (doc/run_time.rst).
+The run took 35.9 minutes on 8 cores, with 240 CPU-minutes in all and 239
+core-minutes of analysis by tools/cpu_time.py: inject's 34 runs 117, channel
+33, agree 25, dnl's 30 runs 20, adc 15, power 7, and the rest under 6 each.
+That misses both the 25 minutes on 8 cores and the 200 core-minutes aimed
+at (ci_time in signoff/pending). Merging the extracted core's fingers
+halved inject and channel against the run at ed6f2dd (396 core-minutes,
+doc/run_time.rst), and the model benches added 51.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.
@@ -152,7 +180,8 @@ open in signoff/pending, the verdict of signoff/puma.toml is `SIGNOFF OPEN` at
 best.
 
 It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
-read_slang, Magic and KLayout, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and
+KLayout, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Python packages (pytest, matplotlib) are installed into build/venv by
 `.ci/install`.
 
@@ -163,6 +192,9 @@ On a fresh machine, from the repository root:
 ```
 make demo        # the channel trims, then converts 4, 0, 2, 6 and 0 pC at typical; build/channel_typical.png
 make test        # tests of the measurement code, the trim and the logic
+make logic-bench # the logic inside the channel model, against the tick table
+make flow        # the logic through the stock OpenROAD flow, with its slack
+make plots       # the datasheet's plots, from the runs named in doc/datasheet.md
 make layout      # GDS of the drawn cells in build/layout
 make noise-table # enc with the CSA core's devices listed, on the schematic
 make crossings   # each block's shortest bench at the corners of bench/crossings.toml
@@ -183,8 +215,10 @@ prints signoff/pending and the CPU time of each bench, and then runs
 | spice/ | one subcircuit a block (puma_csa_core is the drawn core, puma_csa adds its load), and puma_channel, which joins them with the logic |
 | layout/ | Magic Tcl scripts that draw puma_csa_core and puma_injector from the kit's generators |
 | rtl/ | the SAR logic and its single-vector wrapper for d_cosim |
-| bench/ | ngspice decks, one for each transistor row, measure.py, which reads their waveforms, and the configurations of the runs outside CI |
+| model/ | the real-number model of the channel (CSA and precharger, converter, the logic of rtl/) and the cycle driver of the model benches |
+| flow/ | the stock OpenROAD flow's configuration, constraints and corner timing for the logic |
+| bench/ | ngspice decks, one for each transistor row, measure.py, which reads their waveforms, model_bench.py, which makes the model's parameters and runs it, and the configurations of the runs outside CI |
 | signoff/ | puma.toml (benches, cells, own rows, faults), puma_csa.toml (the drawn cells and the CSA loop on them), the locked limits and the pending list |
-| tests/ | pytest tests of the project's own code, the logic's Icarus testbench, cases and planted faults |
-| tools/ | synthesis script, netlist writer, plotting and CPU report |
-| doc/ | architecture, design review, design failures, layout, run time, tester procedure and the runs outside CI |
+| tests/ | pytest tests of the project's own code, the logic's Icarus testbenches, cases and planted faults |
+| tools/ | synthesis script, netlist writer, finger merge of the extracted core, plotting and CPU report |
+| doc/ | datasheet, architecture, design review, design failures, layout, run time, tester procedure and the runs outside CI |

@@ -20,11 +20,12 @@ temperature moves by more than 5 degrees (see Pedestal trim and drift).
 | Input range | 0 to 4 pC, detector capacitance 40 pF | |
 | Resolution | 10 bits, pedestal at code 32 after the trim | |
 | Nominal gain | 1024 / (CF (vrefp - vrefn)) = 206.9 codes per pC | |
-| Gain error | -0.30 % at typical, +10.6 % at fast_hot (MIM spread), slow_hot not measured | CI |
+| Gain error | -0.30 % at typical, -9.6 % to +10.6 % over the corners (MIM spread) | CI |
 | Conversion rate | one code every 308 ns (32 clk periods of 9.625 ns) | |
 | Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
-| ENC | 3209 to 3995 e rms over the corners (.noise estimate) | CI, sheet_enc |
+| ENC | 3209 to 3995 e rms over the corners (.noise estimate) | CI |
 | Power | 2.30 mW at typical while converting | CI |
+| Linearity | DNL above -0.32 LSB in 30 mismatch samples, INL within 0.04 LSB (model) | CI |
 | Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
 
 ## Pins
@@ -63,19 +64,19 @@ from ideal sources, so the macro's supply decoupling and its tolerance to
 supply noise have not been simulated.
 
 The power bench measures each block through its own supply ammeter at
-typical over one converting cycle, with the logic as 160 kit cells (CI run at
-ed6f2dd).
+typical over one converting cycle, with the logic as 160 kit cells (CI
+run).
 
 | Block | Power (mW) |
 |---|---|
 | CSA (vdda and its reset driver) | 1.881 |
-| comparator | 0.270 |
-| logic (160 kit cells) | 0.103 |
+| comparator | 0.269 |
+| logic (160 kit cells) | 0.105 |
 | DAC drivers | 0.029 |
 | references and level pins | 0.008 |
 | sampling gate | 0.003 |
 | injector | 0.002 |
-| total | 2.296 |
+| total | 2.298 |
 
 ## Timing
 
@@ -148,72 +149,83 @@ about 10 ohm of series damping.
 ## Specification
 
 Every figure below is judged by `signoff` against the locked limits
-(signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml.
-The transistor rows come from the CI run at ed6f2dd. Its record keeps the
-worst figure of each row, so the other corners of a row that was met read
-"met". A cell reads TBD(run) where the figure waits for a run that has not
-been recorded yet.
+(signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
+in the CI run (`bash .ci/run` on a fresh clone of commit 5d8426b, see Runs).
 
 | Source | What was simulated |
 |---|---|
-| extracted | the CSA core and the injector from their extracted layouts (Magic, capacitance only), the other blocks as schematics with junction areas and estimated wire loads, and the logic in d_cosim (as kit cells in power) |
+| extracted | the CSA core and the injector from their extracted layouts (Magic, capacitance only, the core's fingers merged), the other blocks as schematics with junction areas and estimated wire loads, and the logic in d_cosim (as kit cells in power) |
 | schematic | every block as a schematic |
 | model | the real-number SystemVerilog model, with its parameters from block simulations at the same corner (the CSA core and injector extracted) |
 | RTL | the logic in Icarus |
 | flow | the logic through the kit's OpenROAD flow |
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Run | Status |
-|---|---|---|---|---|---|---|---|---|
-| enc | at most 4000 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | CI, sheet_enc | met |
-| enc_stretch | at most 2500 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | CI, sheet_enc | missed (stretch) |
-| settle | at most 0.5 LSB | met | met | met | 0.088 | extracted | CI | met |
-| inject | within 3 LSB | met | met | met | -2.62 | extracted | CI | met |
-| inject_mismatch | within 3 LSB, 30 samples | -2.62 (samples 10, 12, 16) | | | | extracted | CI | met |
-| dnl | above -0.9 LSB, 30 samples | | TBD(run) | | | model | TBD(run) | TBD(run) |
-| inl | within 1.5 LSB | TBD(run) | TBD(run) | TBD(run) | TBD(run) | model | TBD(run) | TBD(run) |
-| power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | CI | met |
-| power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | CI | missed (stretch) |
-| model_agreement | within 2 LSB | TBD(run) | TBD(run) | TBD(run) | TBD(run) | model against extracted | TBD(run) | TBD(run) |
-| channel_typical | within 2 % | -0.30 % | | | | extracted | CI | met |
-| channel | within 15 % | -0.30 % | met | no value | +10.6 % | extracted | CI | not measured at slow_hot |
-| stability | at least 60 deg | met | met | met | 63.0 | extracted | CI | met |
-| stability (puma_csa) | at least 60 deg | met | met | met | 63.0 | extracted | CI | met |
-| sample_settle | at most 0.5 LSB | met | 0.128 | met | met | schematic | CI | met |
-| logic_bench | 0 failures | TBD(run) | | | | RTL | TBD(run) | TBD(run) |
-| logic_reset | 0 unknown outputs | TBD(run) | | | | RTL | TBD(run) | TBD(run) |
-| flow_routing | 0 violations | TBD(run) | | | | flow | TBD(run) | TBD(run) |
-| flow_setup | slack at least 0 ns | TBD(run) | | | | flow | TBD(run) | TBD(run) |
-| flow_hold | slack at least 0 ns | TBD(run) | | | | flow | TBD(run) | TBD(run) |
-| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic | CI | open |
-| channel_order (own) | 0 | 0 | 0 | no value | 0 | extracted | CI | not measured at slow_hot |
-| channel_memory (own) | at most 0.5 LSB | met | met | no value | 0.204 | extracted | CI | not measured at slow_hot |
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| enc | at most 4000 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | met |
+| enc_stretch | at most 2500 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | missed (stretch) |
+| settle | at most 0.5 LSB | 0.036 | 0.015 | 0.037 | 0.088 | extracted | met |
+| inject | within 3 LSB | -1.62 | -0.62 | -1.62 | -2.62 | extracted | met |
+| inject_mismatch | within 3 LSB, 30 samples | -1.62 in every sample | | | | extracted | met |
+| dnl | above -0.9 LSB, 30 samples | | -0.313 (sample 9) | | | model | met |
+| inl | within 1.5 LSB | 0.022 | 0.023 | 0.039 | 0.035 | model | met |
+| power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | met |
+| power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | missed (stretch) |
+| model_agreement | within 2 LSB | 0 | 1 | 2 | 1 | model against extracted | met, at the limit |
+| channel_typical | within 2 % | -0.30 % | | | | extracted | met |
+| channel | within 15 % | -0.30 % | -9.36 % | -9.60 % | +10.58 % | extracted | met |
+| stability | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
+| stability (puma_csa) | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
+| sample_settle | at most 0.5 LSB | 0.004 | 0.128 | 0.074 | 0.039 | schematic | met |
+| logic_bench | 0 failures | 0 | | | | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | | | | RTL | met |
+| flow_routing | 0 violations | 0 | | | | flow | met |
+| flow_setup | slack at least 0 ns | 0.016 (slow) | | | | flow | met |
+| flow_hold | slack at least 0 ns | 0.023 (fast) | | | | flow | met |
+| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic | open |
+| channel_order (own) | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| channel_memory (own) | at most 0.5 LSB | 0.037 | 0.035 | 0.082 | 0.202 | extracted | met |
 
 An empty cell is a corner at which the row is not judged. dnl is judged at
 slow_cold alone, power and channel_typical at typical alone, and the logic
-and flow rows once, with no corner.
+and flow rows once, with no corner. The flow times the routed logic itself
+at the kit's slow (1.08 V, 125 C) and fast Liberty with a 5 % derate.
+
+The model and the transistors agree within 2 codes at 2 pC at every corner.
+The agree bench also converts 0 and 4 pC on both. At 0 pC the model gives
+32 and the transistors 33 at every corner, since the transistors' trim
+moves the start level by whole codes and keeps the place within its code
+that the first sample had. At 4 pC the model and the transistors gave 857
+and 858 at typical, 783 and 783 at slow_cold, 783 and 781 at slow_hot, and
+948 and 948 at fast_hot. The model reads up to 2 codes high at 2 pC because
+the transistors' converter bows by about 1 LSB between the ends and the
+middle of its range (kickback, doc/design_review.rst L3), which the model
+leaves out until a bench measures it.
 
 What is unmet or not measured:
 
 - The stretch rows are missed. ENC is 3995 e at fast_hot against 2500 e, and
   power is 2.30 mW against 1.2 mW.
-- The channel bench gave no value at slow_hot in the CI run at ed6f2dd. It
-  stopped on a time step of 6e-22 s in the trim cycle, so the trim read code
-  0 and signoff voided the run, and signoff/puma.toml ended SIGNOFF FAIL on
-  that run alone. The channel deck now steps up to 0.4 ns, which ran past
-  that point outside CI, and the next CI run will judge it.
 - adc_code_errors is open after four recorded attempts. Every code reads 12
   (slow_hot) to 27 (fast_hot) LSB high from the comparator's kickback offset
   in the converter. In the channel the pedestal trim absorbs that offset, and
   the code-dependent part left is under 1 LSB between codes 256 and 768.
-- The dnl row is not measured. In run dnl30, 29 of 30 samples gave a lowest
-  DNL of -0.313 LSB or more, and sample 21 gave no value because of a trim
-  step in the model's testbench (see Transfer curve and linearity).
+- The model has no converter error yet, so model_agreement sits at its limit
+  at slow_hot.
+- The benches delay every control of the logic by 0.45 ns from the clk pin,
+  while the routed logic puts them out up to 1.0 ns after the pin at the
+  slow corner and needs cmp about 0.75 ns ahead of the edge. Benches with
+  the routed delays have not been run (doc/design_review.rst, G1 to G3).
 - enc keeps only 5 e of margin at fast_hot and 80 e at slow_hot. ENC is an
   estimate from .noise runs at the reset, amplification and comparator
   operating points, because ngspice has no periodic noise analysis.
 - The comparator's offset (about +5 mV at typical and slow_cold, -5 mV at
   fast_hot, and up to 10.9 mV at the capacitor crossings) has no row, because
   the pedestal trim absorbs it.
+- The merged extracted core writes each group of fingers as one device with
+  m, which keeps Magic's capacitances but draws the kit's length offset once
+  for the group, so the mismatch samples overstate the input device's
+  spread (doc/run_time.rst).
 
 ## Noise by share
 
@@ -233,8 +245,8 @@ core's devices on the schematic and has not been run.
 | comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
 | total | 3475 | 3209 | 3920 | 3995 |
 
-These are the figures of run sheet_enc, and the CI run at ed6f2dd gave the
-same ones. The comparator's share is bought with its decision time, 3.4 ns
+These are the figures of the CI run, and the runs at ed6f2dd and 0e9d8f7
+gave the same ones. The comparator's share is bought with its decision time, 3.4 ns
 at slow_cold, which leaves the SAR loop about 0.46 ns before the setup time
 of the next clk edge.
 
@@ -243,32 +255,27 @@ of the next clk edge.
 ## Transfer curve and linearity
 
 The linearity bench ramps the charge in steps of 1/32 LSB through the model
-and finds the first charge of every code. At typical (run sheet_linearity)
-0 pC converts to code 32 after the model's own trim and 4 pC to code 857.
-INL against the best straight line is at most 0.028 LSB. That run has no
-mismatch, and the inl row's figures at the four corners wait for their run, TBD(run).
+and finds the first charge of every code. At typical 0 pC converts to code
+32 after the model's own trim and 4 pC to code 857. INL against the best
+straight line is at most 0.022, 0.023, 0.039 and 0.035 LSB at typical,
+slow_cold, slow_hot and fast_hot (CI run). The model's CSA follows its
+open-loop curve from a dc sweep at each corner, and over 0 to 4 pC the
+output stays inside the range where the folded cascode keeps its gain.
 
 ![Model transfer curve and INL at typical](transfer_inl.png)
 
 The dnl bench runs the same ramp in 30 mismatch samples at slow_cold, with
 the DAC's bit weights from transistor DAC benches that carry the kit's
-capacitor mismatch. The histogram holds the DNL of every code of the 29
-samples of run dnl30 that gave a value. Their lowest DNL is -0.313 LSB
-(sample 9), and 4 pC converts to code 782 or 783 there, since CF is 9.92 pF
-at slow_cold. The ramp steps by 1/32 LSB, so the DNL comes in steps of
-1/32 LSB.
-
-Sample 21 gave no value, so run dnl30 leaves the dnl row not measured. Its
-trim cycle converted to code 30, below the pedestal of 32, and the model's
-testbench (model/puma_model_tb.sv) computes the trim step from code - 32
-with the code unsigned, so vpre went to 5.2e6 V and every code of the ramp
-read 0. The row waits for a run on a mended testbench, TBD(run).
+capacitor mismatch. The histogram holds the DNL of every code of the 30
+samples. Their lowest DNL is -0.313 LSB (sample 9), and 4 pC converts to
+code 782 or 783 there, since CF is 9.92 pF at slow_cold. The ramp steps by
+1/32 LSB, so the DNL comes in steps of 1/32 LSB.
 
 ![DNL of every code of 30 mismatch samples at slow_cold](dnl_histogram.png)
 
 The whole channel on transistors at typical converted 0 pC for the trim
-(code 85), then 4, 0, 2, 6 and 0 pC to codes 858, 33, 445, 1023 and 33 (CI
-run at ed6f2dd). 6 pC clips at 1023 as it should.
+(code 85), then 4, 0, 2, 6 and 0 pC to codes 858, 33, 444, 1023 and 33 (CI
+run). 6 pC clips at 1023 as it should.
 
 ![CSA output and codes at typical](channel_typical.png)
 
@@ -308,10 +315,11 @@ code while valid is high, and can measure the pad voltage
 4. Linearity. In test mode, ramp vtest from 0 to 1 V over 16384 cycles and
    take DNL and INL from the code histogram.
 
-On the model at typical (run sheet_linearity) the whole procedure took
-5.05 ms of test time. The trim saw code 48 and the pedestal landed on 32.
-The gain was 826 LSB per V, -0.149 % from the capacitor-ratio ideal, and
-the code density gave a lowest DNL of -0.042 LSB and an INL of 0.037 LSB. On
+On the model (the linearity bench of the CI run) the whole procedure takes
+5.05 ms of conversion per channel. At every corner the pedestal landed on
+32, the gain was 826 LSB per V, -0.149 % from the capacitor-ratio ideal,
+and the code density gave a lowest DNL of -0.042 to -0.043 LSB and an INL
+of 0.034 to 0.119 LSB (doc/tester_procedure.rst). On
 transistors the inject row holds the half-scale test code within 3 LSB of
 the ideal at every corner and in 30 mismatch samples at typical.
 
@@ -348,19 +356,14 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | ed6f2dd | build/signoff/puma, build/signoff/puma_csa |
-| sheet_enc | `signoff sim signoff/puma.toml enc --samples 0 -j 2 --out build/sheet_enc` | 0e9d8f7 | build/sheet_enc |
-| sheet_linearity | `signoff sim signoff/puma.toml linearity --corner typical --samples 0 --out build/sheet_linearity` | 0e9d8f7 | build/sheet_linearity |
-| dnl30 | `signoff sim signoff/puma.toml dnl -j 2 --out build/m_dnl30` | 0e9d8f7 | build/m_dnl30 |
+| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | 5d8426b | build/signoff/puma, build/signoff/puma_csa |
 | outside CI | `make crossings`, `make drift`, `make package` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
 
-The plots are redrawn from finished runs by
+The plots come from the CI run's folder by
 
 ```
-make plots LINEARITY_RUN=build/sheet_linearity DNL_RUN=build/m_dnl30 ENC_RUN=build/sheet_enc DNL_OPTIONS=--partial
+make plots LINEARITY_RUN=build/signoff/puma DNL_RUN=build/signoff/puma ENC_RUN=build/signoff/puma
 ```
 
-where `--partial` plots the DNL around samples that gave no value and names
-them in the plot's title. Without it, such a sample stops the plot.
-
-and the channel plot by `make demo`.
+and the channel plot by tools/plot_channel.py from the channel bench's
+waveforms at typical in the same folder.
