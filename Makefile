@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package plots test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays plots test deps demo clean
 
 all: build
 
@@ -130,6 +130,19 @@ package: build
 		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
 		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
 	done
+
+# channel and adc with the routed logic's delays from the clk pin at the slow corner,
+# in place of the bridges' 0.45 ns and 0.5 ns (outside CI)
+ROUTED_CORNERS := slow_cold,slow_hot
+
+routed-delays: build
+	mkdir -p build/outside_routed
+	python3 tools/routed_delays.py spice/puma_logic_cosim.spice build/outside_routed/puma_logic_cosim.spice
+	for deck in channel adc; do \
+		sed 's#^\.include spice/puma_logic_cosim.spice#.include build/outside_routed/puma_logic_cosim.spice#' bench/$$deck.sp > build/outside_routed/$$deck.sp ; \
+	done
+	sed 's#^deck = "bench/\(channel\|adc\)\.sp"#deck = "build/outside_routed/\1.sp"#' signoff/puma.toml > build/outside_routed/puma.toml
+	signoff sim build/outside_routed/puma.toml channel adc --samples 0 --corner $(ROUTED_CORNERS) -j 2 --out build/outside_routed/run | grep "^channel\|^adc"
 
 # the datasheet's plots from finished signoff sim runs (outside CI), for example
 #   make plots DNL_RUN=build/other_dnl_run

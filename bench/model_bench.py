@@ -12,6 +12,7 @@ ROOT = os.getcwd()
 MODEL_IMAGE = os.path.join(ROOT, "build", "model", "puma_model_tb.vvp")
 FREQUENCY = 100e3
 LSB = 0.55 / 1024
+VREFN = 0.25
 CHARGE_STEPS_PER_LSB = 32
 CYCLE_NS = 32 * 9.625
 
@@ -282,9 +283,85 @@ def comparator_offset(run_dir, env, attenuation):
     return -trip / attenuation
 
 
+# Converter on transistors: sampling gate, DAC, comparator and logic, fed from
+# a 100 ohm source with the CSA's load, at code centres across the range
+
+ERROR_CODES = (32, 256, 512, 768, 992)
+
+CONVERTER = """
+vtestmode test_source 0 0
+rtestmode test_source test 50
+.param tlevel={t0+14*tclk}
+vinput input_source 0 pwl(0 @FIRST@
+@STEPS@)
+rinput input_source out 100
+cload out 0 16p
+xsample out bus dac_trk vddd 0 puma_sample
+xdac bus top vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
+xcomparator vcm top cmp_strobe cmp vdda vddd 0 puma_comparator
+xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park cmp_strobe
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
++ vddd 0 puma_logic
+.save v(valid) v(vddd)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.control
+set num_threads=1
+tran 0.1n @STOP@n 0 0.5n
+linearize
+set wr_singlescale
+wrdata converter_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+"""
+
+
+def valid_codes(path):
+    """Codes on the falling edges of valid, from wrdata columns time valid vddd code9..code0."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            try:
+                rows.append([float(value) for value in line.split()])
+            except ValueError:
+                continue
+    codes = []
+    was_valid = False
+    for row in rows:
+        valid = row[1] > row[2] / 2
+        if was_valid and not valid:
+            codes.append(sum(1 << (9 - index) for index, value in enumerate(row[3:13])
+                             if value > row[2] / 2))
+        was_valid = valid
+    return codes
+
+
+def converter_error(run_dir, env, offset):
+    """[(level V, error V)]: the trip point's move beyond the comparator's own offset."""
+    levels = [VREFN + (code + 0.5) * LSB for code in ERROR_CODES]
+    steps = "".join(f"+ {{tlevel+{index}*cycle}} {levels[index - 1]:.7f} "
+                    f"{{tlevel+{index}*cycle+1n}} {levels[index]:.7f}\n"
+                    for index in range(1, len(levels)))
+    stop = 1985 - (6 - len(levels)) * 308
+    body = "".join(inlined("spice/puma_logic_cosim.spice") + inlined("bench/sources.inc")) + \
+        CONVERTER.replace("@FIRST@", f"{levels[0]:.7f}").replace("@STEPS@", steps.rstrip("\n")) \
+        .replace("@STOP@", str(stop))
+    simulate(run_dir, "converter", body, env)
+    codes = valid_codes(os.path.join(run_dir, "converter_codes.dat"))
+    if len(codes) < len(levels):
+        raise BenchError(f"converter: {len(codes)} codes out, {len(levels)} expected")
+    # the model decides sample > level + offset + error, so a code c for an input
+    # at the centre of code k puts the error at (k - c) LSB less the offset
+    table = [(level, (code - found) * LSB - offset)
+             for level, code, found in zip(levels, ERROR_CODES, codes[:len(levels)])]
+    with open(os.path.join(run_dir, "converter.txt"), "w") as handle:
+        for (level, error), code, found in zip(table, ERROR_CODES, codes):
+            handle.write(f"code {code} converted to {found}, error {error * 1e3:.4f} mV at {level:.6f} V\n")
+    return table, codes[:len(levels)]
+
+
 # Model runs
 
-def write_parameters(path, csa, curve, weights, rest, offset):
+def write_parameters(path, csa, curve, weights, rest, offset, errors=()):
     with open(path, "w") as handle:
         handle.write(f"# channel model parameters at {os.environ['SIGNOFF_CORNER']},"
                      f" written by bench/model_bench.py\n")
@@ -298,6 +375,8 @@ def write_parameters(path, csa, curve, weights, rest, offset):
         handle.write(f"dac_weight_rest {rest:.9g}\n")
         handle.write(f"cmp_offset {offset:.9g}\n")
         handle.write("cmp_noise 0\n")
+        for level, error in errors:
+            handle.write(f"adc_error {level:.9g} {error:.9g}\n")
 
 
 def run_model(run_dir, name, cycles, parameters):
@@ -461,21 +540,7 @@ wrdata channel_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6) v(
 """
     text = simulate(run_dir, "channel", body, env)
     trim = int(printed(text, "trim_code"))
-    codes = []
-    rows = []
-    with open(os.path.join(run_dir, "channel_codes.dat")) as handle:
-        for line in handle:
-            try:
-                rows.append([float(value) for value in line.split()])
-            except ValueError:
-                continue
-    was_valid = False
-    for row in rows:
-        valid = row[1] > row[2] / 2
-        if was_valid and not valid:
-            codes.append(sum(1 << (9 - index) for index, value in enumerate(row[3:13])
-                             if value > row[2] / 2))
-        was_valid = valid
+    codes = valid_codes(os.path.join(run_dir, "channel_codes.dat"))
     # codes come out with valid, of cycles 0 (the trim) to 3
     if len(codes) < 4:
         raise BenchError(f"channel: {len(codes)} codes out, 4 expected")
@@ -497,12 +562,20 @@ def main():
     weights, rest, attenuation = dac_parameters(run_dir, env)
     offset = comparator_offset(run_dir, env, attenuation)
     parameters = os.path.join(run_dir, "model.params")
-    write_parameters(parameters, csa, curve, weights, rest, offset)
+    # the dnl row leaves the converter's error out: its 30 runs would take a transistor
+    # converter each, and a smooth error over the range moves no single code width
+    errors = ()
+    if mode != "dnl":
+        errors, converted = converter_error(run_dir, env, offset)
+    write_parameters(parameters, csa, curve, weights, rest, offset, errors)
 
     print(f"csa_vbase_v = {csa['csa_vbase']:.6f}")
     print(f"csa_cf_pf = {csa['csa_cf'] * 1e12:.5f}")
     print(f"dac_msb_weight = {weights[9]:.4f}")
     print(f"cmp_offset_mv = {offset * 1e3:.4f}")
+    if errors:
+        for code, found in zip(ERROR_CODES, converted):
+            print(f"converter_code_{code} = {found}")
 
     if mode in ("dnl", "linearity"):
         trim, charges, codes = ramp(run_dir, parameters, "ramp")
