@@ -284,17 +284,19 @@ flow/run.sh and short OpenSTA reports on its result, and no analog bench.
        out 1.003 ns and dac_top 0.946 ns after the pin, so the DAC trials
        have about 0.5 ns less to settle than in the benches.
      - medium
-     - None yet. The channel benches with the routed delays from the pin
-       are not run.
-     - pending (logic_pin_delays).
+     - make routed-delays runs channel and adc with the routed delays from
+       the pin at the slow corners (doc/runs_outside_ci.rst).
+     - Outside CI: every code of channel and adc at slow_cold and slow_hot
+       as in CI. inject with the delays: pending (logic_pin_delays).
    * - G3
      - cmp at 7.8 ns from the reference flop's clock is 8.37 ns after the
        pin at slow, and the routed path needs cmp about 0.75 ns before the
        edge against the bridges' 0.5 ns. With the strobe at 5.3 ns and a
        3.4 ns decision, the loop keeps 0.15 to 0.2 ns instead of 0.46 ns.
      - medium
-     - None yet, as G2.
-     - pending (logic_pin_delays).
+     - As G2, with cmp taken 0.75 ns before the edge.
+     - Outside CI, as G2: the comparator loop held at slow_cold and
+       slow_hot.
    * - G4
      - No duty-cycle or jitter term in the SDC. Gating with clk adds no new
        duty-cycle dependence, but the strobe loop's margin is about 5 % of

@@ -283,3 +283,34 @@ from a trial's bit to its strobe. 20 pF of cap_cmim is about 13,300 um2 a
 node, 0.04 mm2 for all three. The working tree's puma_dac now has about 22 pF
 on vrefp and vrefn (not on vcm), which these runs predate. ``make package``
 on it tells whether that is enough, and has not been run yet.
+Routed logic delays
+-------------------
+
+The d_cosim bridges of the benches put every control of the logic out 0.45
+ns after its clock edge at the clk pin and take cmp 0.5 ns before the edge.
+The routed logic of the flow, timed at the kit's slow Liberty with the 5 %
+derate, puts its latest control (csa_rst) out 1.003 ns after the clk pin and
+needs cmp about 0.75 ns before the edge, because its SDC counts the 0.45 ns
+from the registers' clock arrival (doc/design_review.rst, G2 and G3). The
+strobe leaves 0.47 ns after clk falls, where the bridges put it too.
+``make routed-delays`` writes a copy of spice/puma_logic_cosim.spice with
+every control but the strobe delayed to 1.003 ns and cmp taken 0.75 ns
+early (tools/routed_delays.py), and runs channel and adc on it at
+slow_cold and slow_hot, the corners where the comparator loop is shortest.
+
+The run was made on 2026-12-22 at 17:43 UTC, at commit 7c03117 with
+spice/ unchanged since 5d8426b, and took 26 CPU-minutes. Every code equals
+that of the CI run at 5d8426b:
+
+=========  ===============================  ============================
+Corner     channel codes (trim, 4, 0, 2,    adc codes (inputs at 256,
+           6, 0 pC)                         512, 768, 0.25 LSB either
+                                            side)
+=========  ===============================  ============================
+slow_cold  76, 783, 33, 407, 1023, 33       269, 269, 525, 525, 781, 781
+slow_hot   76, 781, 33, 406, 1023, 33       268, 268, 524, 524, 780, 780
+=========  ===============================  ============================
+
+gain_error_pct (-9.3628 % and -9.6045 %) is unchanged, and memory_lsb moved
+from 0.0815 to 0.0805 LSB at slow_hot. inject and a gate-level simulation
+of the routed netlist with its delays were not run.

@@ -323,6 +323,34 @@ of 0.034 to 0.119 LSB (doc/tester_procedure.rst). On
 transistors the inject row holds the half-scale test code within 3 LSB of
 the ideal at every corner and in 30 mismatch samples at typical.
 
+## Real-number model
+
+model/puma_channel_model.sv is a real-number SystemVerilog model of the
+channel with the same pins as puma_channel, for chip-level benches in
+Icarus. in carries the current drawn from the CSA input (A) and ibias the
+bias current, and the other analog pins carry volts. The SAR logic inside it
+is rtl/puma_logic.sv itself. It reads its parameters from a file given as
+`+params=FILE`, which the model benches write at each corner.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| CSA and precharger | u - Vbase = Q / CF + e(u) (CF + Cin + Cpad) / CF, with Q the charge drawn since reset release less Cinj times the plate's step | Vbase, CF, Cin, Cinj and the open-loop curve e(u) (input against output level) from a dc sweep of the extracted core |
+| Injector plate | vss, or vtest in test mode, during reset, and vpre from tick 16 | |
+| Sampling gate | the CSA output at the fall of dac_top | |
+| DAC | vrefn + (vrefp - vrefn) times the weights switched on over all weights | one weight a bit and the rest of the array, from an ac run of the DAC |
+| Comparator | cmp = 1 when the sample + noise > DAC level + offset + converter error at that level | offset from a trip search of the comparator, noise, and the converter's error table |
+
+The CSA equation is solved from a table of the charge that holds each output
+level along the curve, so the open-loop gain that the folded cascode loses
+near the ends of its range bends the transfer curve as it does on
+transistors. Settling is not modelled, since the settle row holds it under
+0.1 LSB. The comparator's input noise is a parameter, which the model
+benches set to 0, so their figures are static. The converter's error is the
+code-dependent part of a transistor converter (sampling gate, DAC,
+comparator and logic) at the centres of codes 32, 256, 512, 768 and 992,
+less the comparator's own offset, interpolated between them. A single
+conversion a level gives it to the nearest LSB.
+
 ## Crossings
 
 Each block's shortest bench was run outside CI at four corners that the
