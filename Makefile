@@ -36,8 +36,8 @@ $(BUILD)/puma_logic_synth.json: $(RTL) tools/synth_logic.tcl | $(BUILD)
 $(BUILD)/puma_logic_cells.spice: $(BUILD)/puma_logic_synth.json tools/cells_netlist.py spice/puma_logic_cosim.spice
 	python3 tools/cells_netlist.py $< $(CELL_SPICE) spice/puma_logic_cosim.spice $@
 
-$(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv $(RTL) | $(BUILD)
-	$(IVERILOG) -s tb_puma_logic -o $@ $^
+$(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv tests/logic/tick_reference.svh $(RTL) | $(BUILD)
+	$(IVERILOG) -I tests/logic -s tb_puma_logic -o $@ $(filter %.sv,$^)
 
 logic-test: $(BUILD)/tb_puma_logic.vvp
 	vvp -n $<
@@ -45,7 +45,7 @@ logic-test: $(BUILD)/tb_puma_logic.vvp
 # the logic inside the channel model, with an ideal CSA and DAC (signoff's logic bench);
 # compiled on every run, so that a planted fault in the RTL is always seen
 logic-bench: | $(BUILD)
-	$(IVERILOG) -s tb_puma_channel -o $(BUILD)/tb_puma_channel.vvp tests/logic/tb_puma_channel.sv $(MODEL) $(RTL)
+	$(IVERILOG) -I tests/logic -s tb_puma_channel -o $(BUILD)/tb_puma_channel.vvp tests/logic/tb_puma_channel.sv $(MODEL) $(RTL)
 	vvp -n $(BUILD)/tb_puma_channel.vvp +params=tests/cases/logic_model.params
 
 # placed and routed SAR logic from the stock ORFS flow, with its slack at the slow and fast corners

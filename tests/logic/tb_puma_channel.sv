@@ -87,19 +87,7 @@ module tb_puma_channel;
     endtask
 
     // Reference of the tick table
-    logic       ref_running;
-    int         ref_tick;
-    logic       ref_good;
-    logic [9:0] ref_bits;
-    logic [9:0] ref_code;
-    logic       ref_valid;
-    logic       ref_csa_rst;
-    logic       ref_inj_pre;
-    logic       ref_inj_test;
-    logic       ref_dac_trk;
-    logic       ref_dac_top;
-    logic       ref_dac_park;
-    logic       ref_strobe;
+    `include "tick_reference.svh"
 
     // Level that the DAC is expected to hold, and the CSA's level for the next sample
     real  held_level;
@@ -115,27 +103,15 @@ module tb_puma_channel;
     logic sweeping = 1'b0;
     int   code_seen [1024];
 
-    task automatic reference_reset();
-        ref_running = 1'b0;
-        ref_tick = 0;
-        ref_good = 1'b0;
-        ref_bits = 10'd0;
-        ref_code = 10'd0;
-        ref_valid = 1'b0;
-        ref_csa_rst = 1'b1;
-        ref_inj_pre = 1'b0;
-        ref_inj_test = 1'b0;
-        ref_dac_trk = 1'b1;
-        ref_dac_top = 1'b1;
-        ref_dac_park = 1'b0;
-        ref_strobe = 1'b0;
+    task automatic reset_all();
+        reference_reset();
         pending_known = 1'b0;
     endtask
 
-    initial reference_reset();
+    initial reset_all();
 
     always @(negedge rst_n)
-        reference_reset();
+        reset_all();
 
     // Code that the search finds for a held level: the highest trial level
     // below it. Levels within 0.05 LSB of a trial level are not judged.
@@ -164,7 +140,7 @@ module tb_puma_channel;
     endtask
 
     // The reference takes the inputs as the flops see them at the edge.
-    always @(posedge clk) begin : reference_rise
+    always @(posedge clk) begin : rising_edge
         logic sync_now;
         logic test_now;
         logic cmp_now;
@@ -178,39 +154,9 @@ module tb_puma_channel;
         if (rst_n === 1'b1) begin
             top_before = ref_dac_top;
             reset_before = ref_csa_rst;
-            if (!ref_running) begin
-                ref_running = 1'b1;
-                ref_tick = 0;
-            end else begin
-                if (ref_tick >= 1 && ref_tick <= 10)
-                    ref_bits[10 - ref_tick] = cmp_now;
-                if (ref_tick == 31)
-                    ref_good = 1'b1;
-                else if (sync_now && !(ref_tick >= 1 && ref_tick <= 10))
-                    ref_good = 1'b0;
-                ref_tick = sync_now ? 0 : (ref_tick + 1) % 32;
-            end
-
-            // rising-edge rows of the table
-            ref_valid = 1'b0;
-            if (ref_tick == 11) begin
-                ref_code = ref_bits;
-                ref_valid = ref_good;
+            reference_rise(sync_now, test_now, cmp_now);
+            if (ref_tick == 11)
                 code_due = 1'b1;
-            end
-            if (ref_tick >= 1 && ref_tick <= 10)
-                ref_bits[10 - ref_tick] = 1'b1;
-            else
-                ref_bits = 10'd0;
-            if (ref_tick == 0)
-                ref_inj_test = test_now;
-            ref_dac_top = ref_tick >= 11;
-            ref_dac_park = ref_tick == 11;
-            if (ref_tick == 12)
-                ref_dac_trk = 1'b1;
-            if (ref_tick == 16)
-                ref_csa_rst = 1'b0;
-            ref_strobe = 1'b0;
 
             // the top plate opens: the sample is the CSA's level now
             if (top_before && !ref_dac_top) begin
@@ -237,17 +183,9 @@ module tb_puma_channel;
         #(PERIOD / 2 - 1.3) compare("before the falling edge");
     end
 
-    always @(negedge clk) begin : reference_fall
-        if (rst_n === 1'b1 && ref_running) begin
-            if (ref_tick == 0) begin
-                ref_csa_rst = 1'b1;
-                ref_inj_pre = 1'b0;
-                ref_dac_trk = 1'b0;
-            end
-            if (ref_tick == 16)
-                ref_inj_pre = 1'b1;
-            ref_strobe = ref_tick >= 1 && ref_tick <= 10;
-        end
+    always @(negedge clk) begin : falling_edge
+        if (rst_n === 1'b1 && ref_running)
+            reference_fall();
         #1 compare("1 ns after the falling edge");
         #(PERIOD / 2 - 1.3) compare("before the rising edge");
     end

@@ -63,87 +63,20 @@ module tb_puma_logic;
     endfunction
 
     // Reference sequence
-    // It follows the timing table edge by edge, and the checks below compare
-    // every output with it in each half period.
-    logic       ref_running = 1'b0;
-    integer     ref_tick = 0;
-    logic       ref_good = 1'b0;
-    logic [9:0] ref_bits = 10'd0;
-    logic [9:0] ref_code = 10'd0;
-    logic       ref_valid = 1'b0;
-    logic       ref_test = 1'b0;
-    logic       ref_csa_rst = 1'b1;
-    logic       ref_inj_pre = 1'b0;
-    logic       ref_dac_trk = 1'b1;
-    logic       ref_strobe = 1'b0;
+    // The checks below compare every output with it in each half period.
+    `include "tick_reference.svh"
 
-    task automatic reference_reset();
-        ref_running = 1'b0;
-        ref_tick = 0;
-        ref_good = 1'b0;
-        ref_bits = 10'd0;
-        ref_code = 10'd0;
-        ref_valid = 1'b0;
-        ref_test = 1'b0;
-        ref_csa_rst = 1'b1;
-        ref_inj_pre = 1'b0;
-        ref_dac_trk = 1'b1;
-        ref_strobe = 1'b0;
-    endtask
-
-    task automatic reference_rise(input logic sync_now, input logic test_now, input logic cmp_now);
-        if (!ref_running) begin
-            ref_running = 1'b1;
-            ref_tick = 0;
-        end else begin
-            if (ref_tick >= 1 && ref_tick <= 10)
-                ref_bits[10 - ref_tick] = cmp_now;
-            if (ref_tick == 31)
-                ref_good = 1'b1;
-            else if (sync_now && (ref_tick == 0 || ref_tick >= 11))
-                ref_good = 1'b0;
-            ref_tick = sync_now ? 0 : (ref_tick + 1) % 32;
-        end
-
-        ref_valid = 1'b0;
-        if (ref_tick == 11) begin
-            ref_code = ref_bits;
-            ref_valid = ref_good;
-        end
-        if (ref_tick >= 1 && ref_tick <= 10)
-            ref_bits[10 - ref_tick] = 1'b1;
-        else
-            ref_bits = 10'd0;
-
-        if (ref_tick == 0)
-            ref_test = test_now;
-        if (ref_tick == 12)
-            ref_dac_trk = 1'b1;
-        if (ref_tick == 16)
-            ref_csa_rst = 1'b0;
-        ref_strobe = 1'b0;
-    endtask
-
-    task automatic reference_fall();
-        if (ref_tick == 0) begin
-            ref_csa_rst = 1'b1;
-            ref_inj_pre = 1'b0;
-            ref_dac_trk = 1'b0;
-        end
-        if (ref_tick == 16)
-            ref_inj_pre = 1'b1;
-        ref_strobe = ref_tick >= 1 && ref_tick <= 10;
-    endtask
+    initial reference_reset();
 
     task automatic compare(input string edge_name);
         string where;
         where = $sformatf("tick %0d after %s edge", ref_tick, edge_name);
         check({where, ": csa_rst"}, csa_rst === ref_csa_rst);
         check({where, ": inj_pre"}, inj_pre === ref_inj_pre);
-        check({where, ": inj_test"}, inj_test === ref_test);
+        check({where, ": inj_test"}, inj_test === ref_inj_test);
         check({where, ": dac_trk"}, dac_trk === ref_dac_trk);
-        check({where, ": dac_top"}, dac_top === (ref_running ? ref_tick >= 11 : 1'b1));
-        check({where, ": dac_park"}, dac_park === (ref_running && ref_tick == 11));
+        check({where, ": dac_top"}, dac_top === ref_dac_top);
+        check({where, ": dac_park"}, dac_park === ref_dac_park);
         check({where, ": cmp_strobe"}, cmp_strobe === ref_strobe);
         check($sformatf("%s: dac_bit %b, expected %b", where, dac_bit, ref_bits), dac_bit === ref_bits);
         check($sformatf("%s: code %0d, expected %0d", where, code, ref_code), code === ref_code);
