@@ -337,26 +337,33 @@ def valid_codes(path):
 
 def converter_error(run_dir, env, offset):
     """[(level V, error V)]: the trip point's move beyond the comparator's own offset."""
-    levels = [VREFN + (code + 0.5) * LSB for code in ERROR_CODES]
-    steps = "".join(f"+ {{tlevel+{index}*cycle}} {levels[index - 1]:.7f} "
-                    f"{{tlevel+{index}*cycle+1n}} {levels[index]:.7f}\n"
-                    for index in range(1, len(levels)))
-    stop = 1985 - (6 - len(levels)) * 308
+    # two inputs a code, a quarter of an LSB inside either edge, give the error
+    # to the nearest half LSB
+    inputs = [VREFN + (code + fraction) * LSB for code in ERROR_CODES for fraction in (0.25, 0.75)]
+    steps = "".join(f"+ {{tlevel+{index}*cycle}} {inputs[index - 1]:.7f} "
+                    f"{{tlevel+{index}*cycle+1n}} {inputs[index]:.7f}\n"
+                    for index in range(1, len(inputs)))
+    stop = 1985 + (len(inputs) - 6) * 308
     body = "".join(inlined("spice/puma_logic_cosim.spice") + inlined("bench/sources.inc")) + \
-        CONVERTER.replace("@FIRST@", f"{levels[0]:.7f}").replace("@STEPS@", steps.rstrip("\n")) \
+        CONVERTER.replace("@FIRST@", f"{inputs[0]:.7f}").replace("@STEPS@", steps.rstrip("\n")) \
         .replace("@STOP@", str(stop))
     simulate(run_dir, "converter", body, env)
     codes = valid_codes(os.path.join(run_dir, "converter_codes.dat"))
-    if len(codes) < len(levels):
-        raise BenchError(f"converter: {len(codes)} codes out, {len(levels)} expected")
-    # the model decides sample > level + offset + error, so a code c for an input
-    # at the centre of code k puts the error at (k - c) LSB less the offset
-    table = [(level, (code - found) * LSB - offset)
-             for level, code, found in zip(levels, ERROR_CODES, codes[:len(levels)])]
+    if len(codes) < len(inputs):
+        raise BenchError(f"converter: {len(codes)} codes out, {len(inputs)} expected")
+    # the model decides sample > level + offset + error, so a converter that reads
+    # e LSB high puts the error at -e LSB less the offset
+    table = []
+    found = []
     with open(os.path.join(run_dir, "converter.txt"), "w") as handle:
-        for (level, error), code, found in zip(table, ERROR_CODES, codes):
-            handle.write(f"code {code} converted to {found}, error {error * 1e3:.4f} mV at {level:.6f} V\n")
-    return table, codes[:len(levels)]
+        for index, code in enumerate(ERROR_CODES):
+            pair = codes[2 * index:2 * index + 2]
+            high = (pair[0] + pair[1]) / 2 - code
+            level = VREFN + (code + 0.5) * LSB
+            table.append((level, -high * LSB - offset))
+            found.append(high)
+            handle.write(f"code {code}: {pair[0]} and {pair[1]}, {high:+.1f} LSB at {level:.6f} V\n")
+    return table, found
 
 
 # Model runs
@@ -574,8 +581,8 @@ def main():
     print(f"dac_msb_weight = {weights[9]:.4f}")
     print(f"cmp_offset_mv = {offset * 1e3:.4f}")
     if errors:
-        for code, found in zip(ERROR_CODES, converted):
-            print(f"converter_code_{code} = {found}")
+        for code, high in zip(ERROR_CODES, converted):
+            print(f"converter_high_lsb_{code} = {high:.1f}")
 
     if mode in ("dnl", "linearity"):
         trim, charges, codes = ramp(run_dir, parameters, "ramp")
