@@ -82,10 +82,10 @@ the run named in the README, or the pending row that keeps the item open.
      - medium
      - 200 core-minutes with faults.
      - CI prints each bench's CPU time, command benches included. Missed:
-       the run of .ci/run at commit 5d8426b took 35.9 minutes on 8 cores and
-       239 core-minutes of analysis, 117 of them in inject's 34 runs, with
-       the extracted core's fingers merged (396 at ed6f2dd before the
-       merge). Open in signoff/pending (ci_time).
+       the run of .ci/run at commit 42db4bd took 47.0 minutes on 8 cores and
+       284 core-minutes of analysis, 106 of them in inject's 34 runs and 94
+       in the model benches, with the extracted core's fingers merged (396
+       at ed6f2dd before the merge). Open in signoff/pending (ci_time).
    * - C1
      - The reset switch's thermal noise freezes about 2250 e on the input at
        slow_hot, which the 300 e budget for switches leaves out; weighting

@@ -286,6 +286,18 @@ Model trim below code 32
   code as a signed integer. The transistor benches' trim (bench/trim.inc)
   works in real numbers and never had the fault.
 
+INL with the converter's error
+  The linearity bench's model first took the converter's error from one
+  transistor conversion at the centre of each of codes 32, 256, 512, 768 and
+  992. At fast_hot these read 28, 27, 26, 27 and 29 LSB high, and the inl
+  row gave 1.52 LSB (limit 1.5), while the other corners gave 0.02 to 0.32
+  LSB. A single conversion resolves the error to a whole LSB only, so half
+  of that bow could be the rounding. With two conversions a code, a quarter
+  of an LSB inside either edge, the table read 28, 27, 26.5, 27 and 28.5 LSB
+  high and the row 1.13 LSB at fast_hot, met. The bow itself is the
+  comparator's kickback returning through the plates and references, which
+  is largest at the ends of the range (ADC offset, attempt 3a).
+
 Run time
 --------
 
@@ -326,16 +338,19 @@ Codes at fast_hot
   reltol 1e-4, about twice the iterations, was not taken.
 
 CI time
-  The issue's limit is 25 minutes on 8 cores, and the project aims at 200
+  CI must finish within 25 minutes on 8 cores, and the project aims at 200
   core-minutes of analysis. The run of .ci/run at commit ed6f2dd took 60
   minutes and 396 core-minutes, 278 of them in inject's 34 runs, after the
   step limit and tolerance changes above. Merging the fingers of the
   extracted CSA core (339 transistors into 34 devices written with m,
   doc/run_time.rst) halved inject and channel. The run at commit 5d8426b,
   which adds the model benches (51 core-minutes), the logic bench and the
-  flow, took 35.9 minutes and 239 core-minutes, still over both. inject
-  (117 core-minutes) and channel (33) are the largest. Not tried yet: fewer
-  Newton iterations in the quiet ticks of the converting decks, and sharing
-  one transistor channel run between channel and agree, which the rule that
+  flow, took 35.9 minutes and 239 core-minutes, still over both. The
+  transistor converter that the linearity and agree benches then took on
+  for the model's converter error brought the run at commit 42db4bd to 47.0
+  minutes and 284 core-minutes, inject (106), linearity with its planted
+  fault (47) and agree (47) the largest. Not tried yet: fewer Newton
+  iterations in the quiet ticks of the converting decks, and sharing one
+  transistor channel run between channel and agree, which the rule that
   benches share no results forbids in its simple form.
 

@@ -155,27 +155,31 @@ On the model
 
 The linearity bench (bench/model_bench.py) runs the procedure on the
 real-number model with the parameters of each corner, after the ramp that
-gives its own inl row. The model has no noise in these runs, and leaves out
-the converter's code-dependent error (signoff/pending). From the CI run
-(``bash .ci/run`` on a fresh clone of commit 5d8426b, the linearity
-bench's command logs):
+gives its own inl row. The model has no noise in these runs, and takes the
+converter's code-dependent error from a transistor converter at five code
+centres. From the CI run (``bash .ci/run`` on a fresh clone of commit
+42db4bd, the linearity bench's command logs):
 
 ==========  =====  ========  ===========  ==========  ========  ========
 Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max
             code   code      (codes/V)    (%)         (LSB)     (LSB)
 ==========  =====  ========  ===========  ==========  ========  ========
-typical     48     32        826          -0.149      -0.042    0.034
-slow_cold   44     32        826          -0.149      -0.042    0.051
-slow_hot    41     32        826          -0.149      -0.042    0.119
-fast_hot    32     32        826          -0.149      -0.043    0.042
+typical     53     33        826          -0.149      -0.042    0.655
+slow_cold   46     32        826          -0.149      -0.042    0.290
+slow_hot    46     32        826          -0.149      -0.043    0.557
+fast_hot    60     32        828          +0.092      -0.043    0.904
 ==========  =====  ========  ===========  ==========  ========  ========
 
-The gain does not move with the corner because Cinj and CF are MIM
+The gain hardly moves with the corner because Cinj and CF are MIM
 capacitors of one kind, whose ratio the corners keep, and the CSA's
-open-loop gain leaves a fraction of a code over the range. The DNL and
-INL by code density agree with the inl row's ramp of charge (0.022 to
-0.039 LSB) within the density method's resolution of about 0.1 LSB at
-19 hits a code. Beside the transistors: the inject bench's error_lsb
+open-loop gain leaves a fraction of a code over the range. At fast_hot the
+converter's error table adds 1.5 codes between 0.5 V and 1.0 V. The DNL and
+INL by code density follows the inl row's ramp of charge (0.26 to 1.13
+LSB), both set by the converter's error table, but not to the digit:
+0.90 against 1.13 LSB at fast_hot and 0.66 against 0.65 at typical. The
+density method builds its code edges from hit counts, about 0.1 LSB apart
+at 19 hits a code, where the ramp of charge finds each edge to 1/32 LSB.
+The difference at fast_hot has not been traced further. Beside the transistors: the inject bench's error_lsb
 (half-scale test code against the ideal, README) was -1.62 LSB at typical
 and -2.62 LSB at fast_hot in the same run, about -0.4 % and -0.6 % of gain at vtest
 0.5 V, which the model does not show because it has no comparator kickback.

@@ -39,7 +39,7 @@ every bench simulates them extracted.
 ## Results
 
 Every figure below comes from one run: `bash .ci/run` on a fresh clone of
-commit 5d8426b on 2026-12-22 (the spec/values.csv and command logs of
+commit 42db4bd on 2026-12-22 (the spec/values.csv and command logs of
 build/signoff/puma and build/signoff/puma_csa). The CSA core and the
 injector are simulated from their extracted layouts (Magic, capacitance
 only, the core's fingers merged as in doc/run_time.rst), the other blocks as
@@ -58,8 +58,8 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 | inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -2.62 LSB (fast_hot) | transistors | met |
 | inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -1.62 LSB (every sample) | transistors | met |
 | dnl | lowest DNL over 0 to 4 pC, 30 mismatch samples | above -0.9 LSB | slow_cold | -0.313 LSB (sample 9) | model, DAC weights from transistor benches | met |
-| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 0.039 LSB (slow_hot) | model | met |
-| model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | 2 LSB (slow_hot); 0, 1, 1 at typical, slow_cold, fast_hot | model and transistors | met, at the limit |
+| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 1.13 LSB (fast_hot); 0.65, 0.26, 0.50 at typical, slow_cold, slow_hot | model with the transistor converter's error | met |
+| model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | -1 LSB (fast_hot); 0 at the other three | model and transistors | met |
 | power | channel power while converting | at most 2.5 mW | typical | 2.30 mW | transistors, logic as kit cells | met |
 | power_stretch | the same | at most 1.2 mW | typical | 2.30 mW | the same | missed (stretch) |
 | channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.30 % | transistors | met |
@@ -79,18 +79,22 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 signoff/puma.toml ended SIGNOFF OPEN, with adc_code_errors as its only
 failed row, which signoff/pending lists, and its three planted faults
 caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short by
-inl at 34.1 to 35.1 LSB over the corners, logic_park_late by logic_bench
+inl at 34.1 to 72.5 LSB over the corners, logic_park_late by logic_bench
 with 8708 failed checks). signoff/puma_csa.toml ended
 SIGNOFF PASS (zero DRC errors, LVS match on the merged netlist, its
 stability row met at every corner, the layout fault caught).
 
 The agree bench also converts 0 and 4 pC. The model and the transistors
-gave 32 and 33 at 0 pC at every corner, and at 4 pC 857 and 858 (typical),
-783 and 783 (slow_cold), 783 and 781 (slow_hot) and 948 and 948 (fast_hot).
-At 2 pC the model reads 0 to 2 codes high. The transistors' converter bows
-by about 1 LSB over the range (doc/design_review.rst, L3), which the model
-leaves out until a bench measures it (model_converter_error in
-signoff/pending), so model_agreement sits at its limit at slow_hot.
+gave 33 and 33 at 0 pC at typical and 32 and 33 at the other corners, and
+at 4 pC 858 and 858 (typical), 782 and 783 (slow_cold), 781 and 781
+(slow_hot) and 948 and 948 (fast_hot). At 2 pC they gave 444 and 444, 407
+and 407, 406 and 406, and 488 and 489. The model takes the converter's
+code-dependent error from a transistor converter at five code centres,
+which reads 13 to 28 LSB high and bows by 0.5 to 2 LSB between the middle
+and the ends of the range. That bow sets the inl figure: 1.13 LSB at
+fast_hot, where the converter reads 26.5 LSB high at code 512 and 28.5 at
+code 992. An earlier table with one conversion a code put it at 1.52 LSB
+(doc/failures.rst, INL with the converter's error).
 
 Rows that keep less than the 20 % margin aimed at, and why:
 
@@ -102,7 +106,8 @@ Rows that keep less than the 20 % margin aimed at, and why:
 - inject is -2.62 LSB at fast_hot (codes 96 and 507). The comparator's
   kickback moves low codes against middle ones, and the codes are whole
   numbers, so one code either way moves the figure by 1 LSB.
-- model_agreement is at 2 LSB at slow_hot, for the reason above.
+- inl keeps 25 % at fast_hot, set by the converter's bow, which the
+  table gives to the nearest half LSB.
 - stability keeps 5 % at fast_hot, where the reset loop's margin falls as
   the load grows.
 - power keeps 8 %. The CSA takes 1.88 mW of the 2.30 mW, and its current
@@ -156,13 +161,15 @@ so that the pedestal landed on code 33.
 
 ### Run time
 
-The run took 35.9 minutes on 8 cores, with 240 CPU-minutes in all and 239
-core-minutes of analysis by tools/cpu_time.py: inject's 34 runs 117, channel
-33, agree 25, dnl's 30 runs 20, adc 15, power 7, and the rest under 6 each.
+The run took 47.0 minutes on 8 cores, with 285 CPU-minutes in all and 284
+core-minutes of analysis by tools/cpu_time.py: inject's 34 runs 106,
+linearity's 8 runs (four of them the planted DAC fault) 47, agree 47,
+channel 32, dnl's 30 runs 18, adc 13, power 7, and the rest under 6 each.
 That misses both the 25 minutes on 8 cores and the 200 core-minutes aimed
 at (ci_time in signoff/pending). Merging the extracted core's fingers
 halved inject and channel against the run at ed6f2dd (396 core-minutes,
-doc/run_time.rst), and the model benches added 51.
+doc/run_time.rst), and the model benches, with their transistor converter
+and channel runs, added 97.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.

@@ -25,7 +25,7 @@ temperature moves by more than 5 degrees (see Pedestal trim and drift).
 | Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
 | ENC | 3209 to 3995 e rms over the corners (.noise estimate) | CI |
 | Power | 2.30 mW at typical while converting | CI |
-| Linearity | DNL above -0.32 LSB in 30 mismatch samples, INL within 0.04 LSB (model) | CI |
+| Linearity | DNL above -0.32 LSB in 30 mismatch samples, INL within 1.13 LSB (model) | CI |
 | Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
 
 ## Pins
@@ -150,7 +150,7 @@ about 10 ohm of series damping.
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`bash .ci/run` on a fresh clone of commit 5d8426b, see Runs).
+in the CI run (`bash .ci/run` on a fresh clone of commit 42db4bd, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -168,10 +168,10 @@ in the CI run (`bash .ci/run` on a fresh clone of commit 5d8426b, see Runs).
 | inject | within 3 LSB | -1.62 | -0.62 | -1.62 | -2.62 | extracted | met |
 | inject_mismatch | within 3 LSB, 30 samples | -1.62 in every sample | | | | extracted | met |
 | dnl | above -0.9 LSB, 30 samples | | -0.313 (sample 9) | | | model | met |
-| inl | within 1.5 LSB | 0.022 | 0.023 | 0.039 | 0.035 | model | met |
+| inl | within 1.5 LSB | 0.648 | 0.256 | 0.505 | 1.132 | model with the transistor converter's error | met |
 | power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | met |
 | power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | missed (stretch) |
-| model_agreement | within 2 LSB | 0 | 1 | 2 | 1 | model against extracted | met, at the limit |
+| model_agreement | within 2 LSB | 0 | 0 | 0 | -1 | model against extracted | met |
 | channel_typical | within 2 % | -0.30 % | | | | extracted | met |
 | channel | within 15 % | -0.30 % | -9.36 % | -9.60 % | +10.58 % | extracted | met |
 | stability | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
@@ -191,16 +191,14 @@ slow_cold alone, power and channel_typical at typical alone, and the logic
 and flow rows once, with no corner. The flow times the routed logic itself
 at the kit's slow (1.08 V, 125 C) and fast Liberty with a 5 % derate.
 
-The model and the transistors agree within 2 codes at 2 pC at every corner.
-The agree bench also converts 0 and 4 pC on both. At 0 pC the model gives
-32 and the transistors 33 at every corner, since the transistors' trim
-moves the start level by whole codes and keeps the place within its code
-that the first sample had. At 4 pC the model and the transistors gave 857
-and 858 at typical, 783 and 783 at slow_cold, 783 and 781 at slow_hot, and
-948 and 948 at fast_hot. The model reads up to 2 codes high at 2 pC because
-the transistors' converter bows by about 1 LSB between the ends and the
-middle of its range (kickback, doc/design_review.rst L3), which the model
-leaves out until a bench measures it.
+The model and the transistors agree within 1 code at 2 pC at every corner
+(444 and 444, 407 and 407, 406 and 406, 488 and 489 at typical, slow_cold,
+slow_hot and fast_hot). The agree bench also converts 0 and 4 pC on both. At
+0 pC the model gives 33 at typical and 32 elsewhere, the transistors 33 at
+every corner, since their trim moves the start level by whole codes and
+keeps the place within its code that the first sample had. At 4 pC the
+model and the transistors gave 858 and 858, 782 and 783, 781 and 781, and
+948 and 948.
 
 What is unmet or not measured:
 
@@ -210,8 +208,10 @@ What is unmet or not measured:
   (slow_hot) to 27 (fast_hot) LSB high from the comparator's kickback offset
   in the converter. In the channel the pedestal trim absorbs that offset, and
   the code-dependent part left is under 1 LSB between codes 256 and 768.
-- The model has no converter error yet, so model_agreement sits at its limit
-  at slow_hot.
+- The inl row keeps 25 % at fast_hot. The transistor converter reads 26.5
+  to 28.5 LSB high there, most at the ends of the range, and the model's
+  table has that error to the nearest half LSB. The dnl bench leaves the
+  converter's error out.
 - The benches delay every control of the logic by 0.45 ns from the clk pin,
   while the routed logic puts them out up to 1.0 ns after the pin at the
   slow corner and needs cmp about 0.75 ns ahead of the edge. Benches with
@@ -245,8 +245,8 @@ core's devices on the schematic and has not been run.
 | comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
 | total | 3475 | 3209 | 3920 | 3995 |
 
-These are the figures of the CI run, and the runs at ed6f2dd and 0e9d8f7
-gave the same ones. The comparator's share is bought with its decision time, 3.4 ns
+These are the figures of the CI run, and the runs at ed6f2dd, 0e9d8f7 and
+5d8426b gave the same ones. The comparator's share is bought with its decision time, 3.4 ns
 at slow_cold, which leaves the SAR loop about 0.46 ns before the setup time
 of the next clk edge.
 
@@ -257,10 +257,14 @@ of the next clk edge.
 The linearity bench ramps the charge in steps of 1/32 LSB through the model
 and finds the first charge of every code. At typical 0 pC converts to code
 32 after the model's own trim and 4 pC to code 857. INL against the best
-straight line is at most 0.022, 0.023, 0.039 and 0.035 LSB at typical,
+straight line is at most 0.65, 0.26, 0.50 and 1.13 LSB at typical,
 slow_cold, slow_hot and fast_hot (CI run). The model's CSA follows its
 open-loop curve from a dc sweep at each corner, and over 0 to 4 pC the
-output stays inside the range where the folded cascode keeps its gain.
+output stays inside the range where the folded cascode keeps its gain, so
+the INL comes from the converter's error table: the transistor converter
+reads 20.5 to 22, 13.5 to 14, 12.5 to 13.5 and 26.5 to 28.5 LSB high over
+the range at the four corners, highest at the ends. Without that table the
+INL was 0.02 to 0.04 LSB (CI run at 5d8426b).
 
 ![Model transfer curve and INL at typical](transfer_inl.png)
 
@@ -316,10 +320,10 @@ code while valid is high, and can measure the pad voltage
    take DNL and INL from the code histogram.
 
 On the model (the linearity bench of the CI run) the whole procedure takes
-5.05 ms of conversion per channel. At every corner the pedestal landed on
-32, the gain was 826 LSB per V, -0.149 % from the capacitor-ratio ideal,
-and the code density gave a lowest DNL of -0.042 to -0.043 LSB and an INL
-of 0.034 to 0.119 LSB (doc/tester_procedure.rst). On
+5.05 ms of conversion per channel. The pedestal landed on 32 or 33, the
+gain was 826 to 828 LSB per V (-0.15 % to +0.09 % from the
+capacitor-ratio ideal), and the code density gave a lowest DNL of -0.042
+to -0.043 LSB and an INL of 0.29 to 0.90 LSB (doc/tester_procedure.rst). On
 transistors the inject row holds the half-scale test code within 3 LSB of
 the ideal at every corner and in 30 mismatch samples at typical.
 
@@ -348,8 +352,9 @@ transistors. Settling is not modelled, since the settle row holds it under
 benches set to 0, so their figures are static. The converter's error is the
 code-dependent part of a transistor converter (sampling gate, DAC,
 comparator and logic) at the centres of codes 32, 256, 512, 768 and 992,
-less the comparator's own offset, interpolated between them. A single
-conversion a level gives it to the nearest LSB.
+less the comparator's own offset, interpolated between them. Two
+conversions a code, a quarter of an LSB inside either edge, give it to the
+nearest half LSB. The dnl bench leaves it out (signoff/pending).
 
 ## Crossings
 
@@ -384,7 +389,8 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | 5d8426b | build/signoff/puma, build/signoff/puma_csa |
+| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | 42db4bd | build/signoff/puma, build/signoff/puma_csa |
+| routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | 7c03117 | build/outside_routed |
 | outside CI | `make crossings`, `make drift`, `make package` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
 
 The plots come from the CI run's folder by
