@@ -8,7 +8,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays plots test deps demo clean
+.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays gate-level plots test deps demo clean
 
 all: build
 
@@ -131,18 +131,58 @@ package: build
 		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
 	done
 
-# channel and adc with the routed logic's delays from the clk pin at the slow corner,
-# in place of the bridges' 0.45 ns and 0.5 ns (outside CI)
+# channel, adc and inject with the routed logic's delays from the clk pin at the slow
+# corner, in place of the bridges' 0.45 ns and 0.5 ns (outside CI)
 ROUTED_CORNERS := slow_cold,slow_hot
+ROUTED_BENCHES := channel adc inject
 
 routed-delays: build
 	mkdir -p build/outside_routed
 	python3 tools/routed_delays.py spice/puma_logic_cosim.spice build/outside_routed/puma_logic_cosim.spice
-	for deck in channel adc; do \
+	for deck in $(ROUTED_BENCHES); do \
 		sed 's#^\.include spice/puma_logic_cosim.spice#.include build/outside_routed/puma_logic_cosim.spice#' bench/$$deck.sp > build/outside_routed/$$deck.sp ; \
+		grep -q '^\.include build/outside_routed/puma_logic_cosim.spice' build/outside_routed/$$deck.sp || { echo "routed-delays: no cosim include in bench/$$deck.sp"; exit 1; } ; \
 	done
-	sed 's#^deck = "bench/\(channel\|adc\)\.sp"#deck = "build/outside_routed/\1.sp"#' signoff/puma.toml > build/outside_routed/puma.toml
-	signoff sim build/outside_routed/puma.toml channel adc --samples 0 --corner $(ROUTED_CORNERS) -j 2 --out build/outside_routed/run | grep "^channel\|^adc"
+	sed 's#^deck = "bench/\(channel\|adc\|inject\)\.sp"#deck = "build/outside_routed/\1.sp"#' signoff/puma.toml > build/outside_routed/puma.toml
+	test $$(grep -c '^deck = "build/outside_routed/' build/outside_routed/puma.toml) -eq $(words $(ROUTED_BENCHES))
+	signoff sim build/outside_routed/puma.toml $(ROUTED_BENCHES) --samples 0 --corner $(ROUTED_CORNERS) -j 2 --out build/outside_routed/run > build/outside_routed/run.txt || { tail -20 build/outside_routed/run.txt; exit 1; }
+	grep "^channel\|^adc\|^inject" build/outside_routed/run.txt
+
+# the routed logic in Icarus with its SDF at the slow and fast corners, against the
+# tick table, with glitches on the gated controls counted (outside CI)
+GATE := build/gate_level
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/puma_logic/base
+GATE_CORNERS := slow fast
+GATE_IVERILOG := iverilog -g2012 -gspecify -ginterconnect -DGATE_LEVEL -I tests/logic -I $(GATE) -s tb_puma_gates
+
+gate-level:
+	test -s $(FLOW_RESULTS)/6_final.v -a -s $(FLOW_RESULTS)/6_final.odb -a -s build/flow/slow.spef -a -s build/flow/fast.spef || bash flow/run.sh
+	mkdir -p $(GATE)
+	python3 tools/gate_level.py cells $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(GATE)/sg13g2_stdcell.v
+	python3 tools/gate_level.py probes $(FLOW_RESULTS)/6_final.v $(KIT_CELLS)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(GATE)/probes.svh
+	$(IVERILOG) -I tests/logic -s tb_puma_gates -o $(GATE)/tb_rtl.vvp tests/logic/tb_puma_gates.sv $(RTL)
+	vvp -n $(GATE)/tb_rtl.vvp > $(GATE)/rtl.log || { tail -20 $(GATE)/rtl.log; exit 1; }
+	grep '^\(codes\|glitches\|mismatches\)' $(GATE)/rtl.log | sed 's/^/rtl: /'
+	for corner in $(GATE_CORNERS); do \
+		case $$corner in \
+			slow) lib=sg13g2_stdcell_slow_1p08V_125C.lib; select=max ;; \
+			fast) lib=sg13g2_stdcell_fast_1p32V_m40C.lib; select=min ;; \
+		esac; \
+		STA_ODB=$(FLOW_RESULTS)/6_final.odb STA_LIB=$(KIT_CELLS)/lib/$$lib STA_SPEF=build/flow/$$corner.spef \
+		PUMA_SDC=flow/puma_logic.sdc STA_SDF=$(GATE)/$$corner.sta.sdf \
+			openroad -no_init -no_splash -exit flow/write_sdf.tcl > $(GATE)/sdf_$$corner.log 2>&1 \
+			|| { tail -20 $(GATE)/sdf_$$corner.log; exit 1; }; \
+		python3 tools/gate_level.py sdf $(FLOW_RESULTS)/6_final.v $(GATE)/$$corner.sta.sdf $(GATE)/$$corner.sdf || exit 1; \
+		$(GATE_IVERILOG) -T$$select -o $(GATE)/tb_$$corner.vvp tests/logic/tb_puma_gates.sv $(FLOW_RESULTS)/6_final.v \
+			$(GATE)/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v > $(GATE)/compile_$$corner.log 2>&1 \
+			|| { grep -v 'Timing checks are not supported' $(GATE)/compile_$$corner.log | head -20; exit 1; }; \
+		vvp -n $(GATE)/tb_$$corner.vvp +sdf=$(GATE)/$$corner.sdf > $(GATE)/$$corner.log 2>&1; status=$$?; \
+		if grep -q 'SDF\|VPI\|Unable' $(GATE)/$$corner.log; then \
+			grep 'SDF\|VPI\|Unable' $(GATE)/$$corner.log | head -10; echo "gate-level: SDF not taken at $$corner"; exit 1; \
+		fi; \
+		grep '^\(latest_change_ns\|gate_margin_ns\|codes\|glitches\|mismatches\)' $(GATE)/$$corner.log | sed "s/^/$$corner: /"; \
+		test $$status -eq 0 || { grep 'GLITCH\|MISMATCH\|FATAL' $(GATE)/$$corner.log | head -20; exit 1; }; \
+	done
 
 # the datasheet's plots from finished signoff sim runs (outside CI), for example
 #   make plots DNL_RUN=build/other_dnl_run
