@@ -295,7 +295,7 @@ from the registers' clock arrival (doc/design_review.rst, G2 and G3). The
 strobe leaves 0.47 ns after clk falls, where the bridges put it too.
 ``make routed-delays`` writes a copy of spice/puma_logic_cosim.spice with
 every control but the strobe delayed to 1.003 ns and cmp taken 0.75 ns
-early (tools/routed_delays.py), and runs channel and adc on it at
+early (tools/routed_delays.py), and runs channel, adc and inject on it at
 slow_cold and slow_hot, the corners where the comparator loop is shortest.
 
 The run was made on 2026-12-22 at 17:43 UTC, at commit 7c03117 with
@@ -312,5 +312,96 @@ slow_hot   76, 781, 33, 406, 1023, 33       268, 268, 524, 524, 780, 780
 =========  ===============================  ============================
 
 gain_error_pct (-9.3628 % and -9.6045 %) is unchanged, and memory_lsb moved
-from 0.0815 to 0.0805 LSB at slow_hot. inject and a gate-level simulation
-of the routed netlist with its delays were not run.
+from 0.0815 to 0.0805 LSB at slow_hot.
+
+inject was added to the target and the whole target run again on
+2026-12-22 from 21:47 to 22:05 UTC, with the Makefile of commit cda5ac5 and
+spice/ unchanged since ed6f2dd, followed by inject without the delays at the
+same corners::
+
+  make routed-delays
+  signoff sim signoff/puma.toml inject --samples 0 --corner slow_cold,slow_hot -j 2 --out build/outside_routed/plain_inject
+
+The target took 35 CPU-minutes (tools/cpu_time.py: channel 18.8, inject 9.0
+and adc 7.4 core-minutes of analysis), the plain inject 7 CPU-minutes.
+channel and adc gave the codes, gain_error_pct and memory_lsb above once
+more. inject gave the same codes and error with and without the delays, and
+its sampled CSA outputs agree to 0.01 mV. At slow_cold the delayed run's
+valid rises 0.6 ns later than the plain run's, so the delayed bridges were
+in place.
+
+=========  =========================  =========
+Corner     inject codes (0 pC, 2 pC)  error_lsb
+=========  =========================  =========
+slow_cold  76, 489                    -0.6178
+slow_hot   76, 488                    -1.6178
+=========  =========================  =========
+
+Gate-level simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+``make gate-level`` simulates the flow's final netlist (build/flow, made by
+``bash flow/run.sh`` when it is missing) in Icarus with SDF that OpenSTA
+writes from the routed database, the kit's Liberty and the scaled SPEF of
+each corner (flow/write_sdf.tcl). The slow run takes the slow Liberty,
+slow.spef and the SDF's maximum delays, the fast run the fast Liberty,
+fast.spef and the minimum delays. The SDF carries no derate.
+
+The testbench (tests/logic/tb_puma_gates.sv) runs clk at 9.625 ns and
+compares every output 2 ns after each edge at the clk pin with the tick
+table of tests/logic/tick_reference.svh. It releases rst_n, and moves sync
+and test, 1 ns, 2.406 ns, 3 ns, 4.8125 ns (on the falling edge) and 7 ns
+after a rising edge. For each of these five offsets it converts five
+inputs, with a fixed comparator pattern, test mode, syncs in ticks 31, 5 and
+14, and a reset in tick 6. cmp reaches the logic 7.8 ns after the rising
+edge. The same testbench runs the RTL at zero delay first.
+
+A glitch is counted for any pulse shorter than 1 ns on csa_rst, dac_trk or
+cmp_strobe, for any output that changes more often in a half period than
+the table, and for any pulse shorter than 1 ns that a gate passing clk to
+these three ports makes at zero delay from its own input pins. That last
+count is needed because path delays in Icarus are inertial, so a pulse
+narrower than the gate's delay never reaches the port. For each of these
+gates the testbench also gives the smallest time from a change at its clock
+input to a change at a data input, the margin that flow/corner_sta.tcl
+holds to 0.1 ns with the 5 % derate.
+
+Icarus 13 does not take the kit's cell models as they are. It stops on the
+``ifnone`` paths ("sorry: ifnone with an edge-sensitive path is not
+supported"), so tools/gate_level.py writes a copy in which each
+combinational cell has one plain path for each input and output, the delay
+of which the SDF's plain IOPATH sets. Icarus also skips COND entries and
+TIMINGCHECK blocks, and it cannot place the INTERCONNECT delay of a wire
+from a flop that drives both a bit of code or dac_bit and a gate (vvp:
+"Could not insert intermodpath"). The script removes these from the SDF (26
+wires of at most 2.1 ps), after checking that every COND path has a plain
+IOPATH beside it, and the target fails on any SDF or VPI message from vvp,
+on a missing file, and on a run whose outputs show no delay. Icarus checks
+no setup or hold time, so those stay with the STA (flow_setup, flow_hold).
+
+The run was made on 2026-12-22 at 22:15 UTC, at commit cda5ac5 on the
+netlist of ``bash flow/run.sh`` at 95e1820 (rtl/ and flow/ as in
+cda5ac5, the flow's slack as in CI), and took 3 CPU-seconds, after 81 for
+the flow. The RTL and both corners converted 301, 407, 1023, 512 and 0 at
+each offset, with no glitch and no mismatch:
+
+============================  ===  =========  =========
+Figure                        RTL  slow       fast
+============================  ===  =========  =========
+glitches                      0    0          0
+mismatches                    0    0          0
+latest csa_rst after the pin  0    0.910 ns   0.364 ns
+latest dac_trk after the pin  0    0.911 ns   0.365 ns
+latest strobe after the pin   0    0.447 ns   0.181 ns
+margin, csa_rst (a21oi)            0.522 ns   0.202 ns
+margin, dac_trk (nand2)            0.401 ns   0.151 ns
+margin, dac_trk (nand2b)           0.511 ns   0.200 ns
+margin, cmp_strobe (nor2b)         0.500 ns   0.190 ns
+============================  ===  =========  =========
+
+The smallest margin, 0.151 ns at dac_trk's output gate at fast, is the STA's
+0.123 ns (0.023 ns of hold slack on top of the 0.1 ns) without the derate.
+The check catches a late clock at a gate. With the clock input of
+csa_rst's gate delayed to 0.56 ns in a copy of the slow SDF, the gate's
+inputs made a 37 ps pulse in every cycle, which the port never showed, and
+the run counted 30 glitches.
