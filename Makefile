@@ -96,12 +96,25 @@ noise-table: build
 CROSSINGS := slow_cold_high fast_hot_low slow_fast_caps fast_slow_caps
 CROSSING_BENCHES := stability settle sample comparator
 
-crossings: build
-	mkdir -p build/outside_crossings
+CROSSINGS_TOML := build/outside_crossings/crossings.toml
+
+crossings: build $(CROSSINGS_TOML)
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim bench/crossings.toml $$bench --samples 0 --corner $$corner --out build/outside_crossings/$$bench-$$corner | grep "^$$bench\|^row" ; \
+		signoff sim $(CROSSINGS_TOML) $$bench --samples 0 --corner $$corner --out build/outside_crossings/$$bench-$$corner | grep "^$$bench\|^row" ; \
 	done; done
-	signoff sim bench/crossings.toml channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel | grep "^channel\|^row"
+	signoff sim $(CROSSINGS_TOML) channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel | grep "^channel\|^row"
+
+# settle with ngspice's transient operating point turned off
+# When gmin and source stepping both fail, ngspice quietly runs a 10 us transient
+# instead, which leaves the CSA's rhigh gate filters (milliseconds) far from their
+# DC levels. A failed operating point then voids the run rather than giving a figure.
+$(CROSSINGS_TOML): bench/crossings.toml bench/settle.sp signoff/puma.toml
+	mkdir -p $(@D)
+	sed '0,/^set num_threads=1$$/s//&\noptran 1 1 1 0 1u 0/' bench/settle.sp > $(@D)/settle.sp
+	grep -q '^optran ' $(@D)/settle.sp
+	sed 's#^deck = "bench/settle.sp"#deck = "$(@D)/settle.sp"#' signoff/puma.toml > $(@D)/puma.toml
+	grep -q '^deck = "$(@D)/settle.sp"' $(@D)/puma.toml
+	sed 's#^include = "signoff/puma.toml"#include = "$(@D)/puma.toml"#' bench/crossings.toml > $@
 
 # pedestal at the vpre of the typical trim, at other temperatures and corners (outside CI)
 DRIFT_RUNS := typical:temp=27 typical:temp=0 typical:temp=85 slow_cold slow_hot
