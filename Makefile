@@ -106,8 +106,8 @@ crossings: build $(CROSSINGS_TOML)
 
 # settle with ngspice's transient operating point turned off
 # When gmin and source stepping both fail, ngspice quietly runs a 10 us transient
-# instead, which leaves the CSA's rhigh gate filters (milliseconds) far from their
-# DC levels. A failed operating point then voids the run rather than giving a figure.
+# instead, which leaves the CSA's rhigh gate filters (tens of us) short of their DC
+# levels. A failed operating point then voids the run rather than giving a figure.
 $(CROSSINGS_TOML): bench/crossings.toml bench/settle.sp signoff/puma.toml
 	mkdir -p $(@D)
 	sed '0,/^set num_threads=1$$/s//&\noptran 1 1 1 0 1u 0/' bench/settle.sp > $(@D)/settle.sp

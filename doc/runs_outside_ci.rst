@@ -30,7 +30,8 @@ fast_slow_caps  ff       1.32 V  85 C   wcs
 ``make crossings`` runs the shortest bench of each block at each of them and
 the channel at slow_fast_caps, where the low MIM values give the most codes
 per pC. The block runs were made one after another and the channel run beside
-them, with the commands of the target::
+them, with these commands (the target now runs them on a copy of
+bench/crossings.toml, which differs for settle only, as described below)::
 
   signoff sim bench/crossings.toml BENCH --samples 0 --corner CORNER --out build/outside_crossings/BENCH-CORNER
   signoff sim bench/crossings.toml channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel
@@ -56,7 +57,7 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - slow_cold_high
-     - error_lsb 0.029
+     - error_lsb 0.0153
      - at most 0.5 LSB
      - met
    * - sample
@@ -76,9 +77,9 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - fast_hot_low
-     - error_lsb 11.69 (v150 0.0793 V, vfinal 0.0731 V), error_zero_lsb 14.51
+     - error_lsb 0.166 (v150 0.77153 V, vfinal 0.77162 V), error_zero_lsb 0.0032
      - at most 0.5 LSB
-     - missed
+     - met
    * - sample
      - fast_hot_low
      - error_lsb 0.0123, ron_max_ohm 51.4
@@ -96,7 +97,7 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - slow_fast_caps
-     - error_lsb 0.032
+     - error_lsb 0.0417
      - at most 0.5 LSB
      - met
    * - sample
@@ -116,7 +117,7 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - fast_slow_caps
-     - error_lsb 0.039
+     - error_lsb 0.0397
      - at most 0.5 LSB
      - met
    * - sample
@@ -136,17 +137,47 @@ because the pedestal trim absorbs it.
      - 4 pC below code 1000; gain within 15 %
      - met
 
-The CSA misses the settle row at fast_hot_low. 150 ns after the pulse its
-output sits at 0.079 V for 4 pC and 0.093 V for 0 pC, far below the start
-level of 0.267 V, and the larger charge leaves it lower, so the amplifier is
-out of its working range there rather than slow. The run's log shows that
-the operating point failed (gmin and source stepping) and ngspice went on
-from a transient operating point, which the kit notes warn can leave a
-circuit in a false state. The stability bench found a baseline of 0.309 V at
-this corner where settle's trim found 0.363 V. So the miss may belong to the
-failed operating point or to the CSA at 1.08 V and 85 C on fast devices. It
-is open until a run with a converged operating point tells them apart. No
-circuit was changed.
+The settle rows come from a later run, made on 2026-12-22 at 22:02 UTC at
+commit 1b658a2, with spice/ unchanged since ed6f2dd and the CSA core
+extracted with its fingers merged, as in CI. It used the deck copy that the
+target writes::
+
+  make build/outside_crossings/crossings.toml
+  signoff sim build/outside_crossings/crossings.toml settle --samples 0 --corner slow_cold_high,fast_hot_low,slow_fast_caps,fast_slow_caps -j 2 --out build/outside_crossings/settle
+
+The four corners took 3.0 CPU-minutes. At fast_hot_low the CSA comes within
+0.166 LSB of its final value 150 ns after 4 pC, and a 0 pC cycle sits at
+0.281 V, just above the start level of 0.267 V. Its reset baseline is
+0.30873 V, which is what the stability bench finds at this corner.
+
+The 11.69 LSB of the earlier run came from a false start, not from the CSA.
+Newton's first try does not find this deck's operating point at any of the
+eight corners. At six of them (all but fast_hot and fast_slow_caps) gmin
+stepping fails too, and source stepping then finds the point. Where ngspice
+names a node, it lies inside one of the CSA's rhigh gate filters (ibias to
+nbf at fast_hot_low, icr to icd at slow_cold). With the core's rhigh
+replaced by linear resistors of the same value, a scratch copy converges by
+dynamic gmin stepping at fast_hot_low, so the kit's rhigh model takes part
+in the failure. In the earlier run source stepping failed as well, so
+ngspice fell back to its transient operating point, a 10 us transient from
+zero. The gate filters of the folding and load sources take tens of
+microseconds to settle (1.6 Mohm against the 4.5 pF filter capacitor and the
+source's own gate at bcs), so that transient leaves them short of their DC
+levels, and the bench's 644 ns can't pull them in. A transient operating
+point forced on the present deck (``optran 0 0 0 10n 10u 0``) gives the same
+kind of state: pbf at 0.78 V and nbf at 0.11 V against 0.564 V and 0.203 V,
+a baseline of 0.159 V, and 765 LSB. A 100 us transient (``optran 0 0 0 10n
+100u 0``) comes within 0.3 mV of the DC baseline. The failure of source
+stepping did not come back, neither on the present deck nor on spice/ and
+the layout scripts of 5b4cb42, where dynamic gmin stepping converges.
+
+So that no such start reaches the table again, ``make crossings`` runs
+settle from a copy of bench/settle.sp that turns the transient operating
+point off (``optran 1 1 1 0 1u 0``). Newton, gmin and source stepping run as
+before, and the figures equal those of the plain deck to every printed
+digit. An operating point that they can't find now voids the run. CI's deck
+is unchanged, and none of its four corners falls back to the transient
+operating point.
 
 The channel at slow_fast_caps converts 4 pC to code 949, 74 codes from full
 scale, and keeps the channel, channel_order and channel_memory rows.
