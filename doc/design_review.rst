@@ -274,20 +274,24 @@ flow/run.sh and short OpenSTA reports on its result, and no analog bench.
        glitch checks held at 0 ps.
      - medium
      - The flow's STA holds each glitch check to 0.1 ns, and counts it in
-       the hold slack. A gate-level simulation with the routed delays is
-       not built.
+       the hold slack. make gate-level simulates the routed netlist with
+       its SDF and counts glitches at the gates' inputs.
      - flow (flow_hold): 0.023 ns at fast, the glitch checks setting it.
-       Gate-level simulation: pending (logic_pin_delays).
+       Outside CI, make gate-level (doc/runs_outside_ci.rst): the routed
+       netlist with its SDF at slow and fast, no glitch and no mismatch
+       against the tick table, the smallest margin at a gate 0.151 ns
+       (dac_trk, fast, no derate).
    * - G2
      - The SDC counts the 0.45 ns from the registers' mean clock arrival,
        the bridges from the clk pin. At slow the routed logic puts csa_rst
        out 1.003 ns and dac_top 0.946 ns after the pin, so the DAC trials
        have about 0.5 ns less to settle than in the benches.
      - medium
-     - make routed-delays runs channel and adc with the routed delays from
-       the pin at the slow corners (doc/runs_outside_ci.rst).
-     - Outside CI: every code of channel and adc at slow_cold and slow_hot
-       as in CI. inject with the delays: pending (logic_pin_delays).
+     - make routed-delays runs channel, adc and inject with the routed
+       delays from the pin at the slow corners (doc/runs_outside_ci.rst).
+     - Outside CI: every code of channel, adc and inject at slow_cold and
+       slow_hot as in CI (inject 76 and 489, 76 and 488, error_lsb -0.62
+       and -1.62 LSB, with and without the delays).
    * - G3
      - cmp at 7.8 ns from the reference flop's clock is 8.37 ns after the
        pin at slow, and the routed path needs cmp about 0.75 ns before the
@@ -296,7 +300,7 @@ flow/run.sh and short OpenSTA reports on its result, and no analog bench.
      - medium
      - As G2, with cmp taken 0.75 ns before the edge.
      - Outside CI, as G2: the comparator loop held at slow_cold and
-       slow_hot.
+       slow_hot in channel, adc and inject.
    * - G4
      - No duty-cycle or jitter term in the SDC. Gating with clk adds no new
        duty-cycle dependence, but the strobe loop's margin is about 5 % of

@@ -47,6 +47,15 @@ Overload recovery
   switch turn-on and a clamp on the fold node did not help and were removed,
   and a lower reset resistance helped slow_hot but made fast_hot worse.
 
+Settle at fast_hot_low from a transient operating point
+  The first make crossings run gave 11.69 LSB in the settle bench at
+  fast_hot_low, with the CSA output at 0.079 V for 4 pC. Gmin and source
+  stepping had failed, and ngspice went on from its 10 us transient
+  operating point, which leaves the CSA's rhigh gate filters short of their
+  DC levels. From a converged operating point the corner gives 0.166 LSB.
+  make crossings now runs settle with the transient operating point turned
+  off (optran 1 1 1 0 1u 0), so a failed operating point voids the run.
+
 Test injection with a slow reset driver
   One inject run at typical gave -4.6 LSB (limit 3). It caught a trial of the
   reset switch driver with a 0.3/6 um pull-up, whose gate had reached only

@@ -173,8 +173,9 @@ and channel runs, added 97.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.
-The runs outside CI (crossings, pedestal drift, references through a package)
-are in doc/runs_outside_ci.rst, and what they left open is in the pending list
+The runs outside CI (crossings, pedestal drift, references through a package,
+the routed logic's delays and its gate-level simulation) are in
+doc/runs_outside_ci.rst, and what they left open is in the pending list
 too.
 
 ## Tools
@@ -207,9 +208,11 @@ make noise-table # enc with the CSA core's devices listed, on the schematic
 make crossings   # each block's shortest bench at the corners of bench/crossings.toml
 make drift       # pedestal drift with vpre trimmed at typical
 make package     # the adc bench with its references through a package model
+make routed-delays # channel, adc and inject with the routed logic's delays at the slow corners
+make gate-level  # the routed logic in Icarus with its SDF at slow and fast, glitches counted
 ```
 
-The first two targets install what they need first. The last four are runs
+The first two targets install what they need first. The last six are runs
 outside CI, recorded in doc/runs_outside_ci.rst. CI runs `.ci/run`, which
 builds everything, runs `signoff run` on each configuration in signoff/,
 prints signoff/pending and the CPU time of each bench, and then runs
