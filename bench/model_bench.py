@@ -283,36 +283,34 @@ def comparator_offset(run_dir, env, attenuation):
     return -trip / attenuation
 
 
-# Converter on transistors: sampling gate, DAC, comparator and logic, fed from
-# a 100 ohm source with the CSA's load, at code centres across the range
+# Converter on transistors: bench/adc.sp with its inputs at code centres across
+# the range and its stop time moved to match
 
 ERROR_CODES = (32, 256, 512, 768, 992)
+ADC_DECK = "bench/adc.sp"
+INPUT_SOURCE = re.compile(r"^vinput input_source 0 pwl\(.*?\)\n(?!\+)", re.MULTILINE | re.DOTALL)
+ADC_STOP = re.compile(r"^tran 0\.1n ([0-9.]+)n 0 0\.5n$", re.MULTILINE)
+ADC_WRITE = re.compile(r"^wrdata adc\.dat .*$", re.MULTILINE)
 
-CONVERTER = """
-vtestmode test_source 0 0
-rtestmode test_source test 50
-.param tlevel={t0+14*tclk}
-vinput input_source 0 pwl(0 @FIRST@
-@STEPS@)
-rinput input_source out 100
-cload out 0 16p
-xsample out bus dac_trk vddd 0 puma_sample
-xdac bus top vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
-xcomparator vcm top cmp_strobe cmp vdda vddd 0 puma_comparator
-xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park cmp_strobe
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-+ vddd 0 puma_logic
-.save v(valid) v(vddd)
-+ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.control
-set num_threads=1
-tran 0.1n @STOP@n 0 0.5n
-linearize
-set wr_singlescale
-wrdata converter_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6) v(code5)
-+ v(code4) v(code3) v(code2) v(code1) v(code0)
-.endc
-"""
+
+def converter_deck(inputs):
+    """bench/adc.sp converting inputs, one a cycle from cycle 1, with its codes in converter_codes.dat."""
+    lines = inlined(ADC_DECK)[1:]
+    text = "".join(line for line in lines if line.strip().lower() != ".end")
+    source = INPUT_SOURCE.search(text)
+    stop = ADC_STOP.search(text)
+    if not source or not stop or len(ADC_WRITE.findall(text)) != 1:
+        raise BenchError(f"converter: {ADC_DECK} has no input source, stop time or wrdata line in the expected form")
+    levels = source.group(0).count("{tlevel+") // 2 + 1
+    steps = "".join(f"+ {{tlevel+{index}*cycle}} {inputs[index - 1]:.7f} "
+                    f"{{tlevel+{index}*cycle+1n}} {inputs[index]:.7f}\n"
+                    for index in range(1, len(inputs)))
+    replaced = f"vinput input_source 0 pwl(0 {inputs[0]:.7f}\n{steps.rstrip()})\n"
+    end = float(stop.group(1)) + (len(inputs) - levels) * CYCLE_NS
+    text = text[:source.start()] + replaced + text[source.end():]
+    text = ADC_STOP.sub(f"set num_threads=1\ntran 0.1n {end:g}n 0 0.5n", text)
+    return ADC_WRITE.sub("wrdata converter_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6)"
+                         " v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)", text)
 
 
 def valid_codes(path):
@@ -340,14 +338,7 @@ def converter_error(run_dir, env, offset):
     # two inputs a code, a quarter of an LSB inside either edge, give the error
     # to the nearest half LSB
     inputs = [VREFN + (code + fraction) * LSB for code in ERROR_CODES for fraction in (0.25, 0.75)]
-    steps = "".join(f"+ {{tlevel+{index}*cycle}} {inputs[index - 1]:.7f} "
-                    f"{{tlevel+{index}*cycle+1n}} {inputs[index]:.7f}\n"
-                    for index in range(1, len(inputs)))
-    stop = 1985 + (len(inputs) - 6) * 308
-    body = "".join(inlined("spice/puma_logic_cosim.spice") + inlined("bench/sources.inc")) + \
-        CONVERTER.replace("@FIRST@", f"{inputs[0]:.7f}").replace("@STEPS@", steps.rstrip("\n")) \
-        .replace("@STOP@", str(stop))
-    simulate(run_dir, "converter", body, env)
+    simulate(run_dir, "converter", converter_deck(inputs), env)
     codes = valid_codes(os.path.join(run_dir, "converter_codes.dat"))
     if len(codes) < len(inputs):
         raise BenchError(f"converter: {len(codes)} codes out, {len(inputs)} expected")

@@ -339,18 +339,41 @@ Codes at fast_hot
 
 CI time
   CI must finish within 25 minutes on 8 cores, and the project aims at 200
-  core-minutes of analysis. The run of .ci/run at commit ed6f2dd took 60
-  minutes and 396 core-minutes, 278 of them in inject's 34 runs, after the
-  step limit and tolerance changes above. Merging the fingers of the
-  extracted CSA core (339 transistors into 34 devices written with m,
-  doc/run_time.rst) halved inject and channel. The run at commit 5d8426b,
-  which adds the model benches (51 core-minutes), the logic bench and the
-  flow, took 35.9 minutes and 239 core-minutes, still over both. The
+  core-minutes of analysis, which a 2-core machine would still run within
+  CI's 120 minutes.
+
+Attempt 1: step limit
+  The run of .ci/run at commit ed6f2dd took 60 minutes and 396
+  core-minutes, 278 of them in inject's 34 runs, after the 0.5 ns step
+  limit of the converting decks (doc/run_time.rst, Settings).
+
+Attempt 2: merged fingers
+  Merging the fingers of the extracted CSA core (339 transistors into 34
+  devices written with m, doc/run_time.rst) halved inject and channel. The
+  run at commit 5d8426b, which adds the model benches (51 core-minutes),
+  the logic bench and the flow, took 35.9 minutes and 239 core-minutes. The
   transistor converter that the linearity and agree benches then took on
   for the model's converter error brought the run at commit 42db4bd to 47.0
-  minutes and 284 core-minutes, inject (106), linearity with its planted
-  fault (47) and agree (47) the largest. Not tried yet: fewer Newton
-  iterations in the quiet ticks of the converting decks, and sharing one
-  transistor channel run between channel and agree, which the rule that
-  benches share no results forbids in its simple form.
+  minutes and 284 core-minutes: inject 106, linearity with its planted fault
+  47 and agree 47.
 
+Attempt 3: cycle 0, solver settings and the planted DAC fault
+  A 2 ns clock for cycle 0's conversion, which no bench reads, saved 10 % of
+  inject's iterations but either shortened the CSA's reset settling in cycle
+  0 or moved inject's 0 pC code at typical from 85 to 86. KLU took twice the
+  Newton iterations, and xtrtol=2 moved a code at fast_hot (doc/run_time.rst,
+  Cycle 0 on a fast clock). None was taken. The planted fault
+  dac_group_short now fails the dnl row, whose 30 short runs fill the 8
+  cores, where the linearity row reran four runs of about 7 minutes each,
+  each with its transistor converter. That saves about 5 core-minutes and
+  about 7 minutes of the faults check's wall time.
+
+Where it stands
+  The profile of inject puts 112 s of its 172 s into device evaluation and
+  44 s into the matrix, for about 220 time points in each conversion tick
+  and 38 in each quiet tick, all at clock edges and switching events. The
+  rows that CI runs on transistors need inject 34 times (two conversions
+  and two amplifications each), the transistor converter 8 times (ten
+  conversions each) and the transistor channel 8 times, which took about
+  200 core-minutes in the run at 42db4bd before any other bench. The last
+  run's figures are in signoff/pending (ci_time).

@@ -482,3 +482,57 @@ The stability times are the sums over the four corners. Power spends its
 time in the 160 kit cells of the logic, so the merged core saves it nothing.
 Run side by side at a later time, inject took 197 CPU s in either form, and
 enc 50 CPU s with ng and 68 with ``--multiplier``.
+
+Cycle 0 on a fast clock
+-----------------------
+
+Every converting deck starts with rst_n, and the logic converts in ticks 1 to
+10 of cycle 0 whatever the sampling gate held at the operating point. That
+code never comes out with valid, yet its ten ticks cost as many time points
+as a real conversion. A profile of inject at typical (``rusage all``, the
+deck of commit 95e1820, one run on an idle core) put 2205 of its 10108
+accepted time points into cycle 0's conversion, 2292 and 2209 into the two
+conversions that give its codes, 2036 into the ticks of reset and tracking
+and 1468 into amplification. A conversion tick holds about 220 points, in
+bursts where the DAC bits and their delayed switches change (0.5 to 2.3 ns
+after the rising edge) and where the comparator regenerates (4.8 to 7.3 ns).
+A quiet tick of amplification holds 38, ten after each clock edge and the
+rest at the 0.5 ns step limit. ngspice's own account gives 112 s of the
+172 s to device evaluation and 44 s to factoring the matrix (3376
+equations).
+
+Two forms of a 2 ns clock for ticks 0 to 10 of cycle 0 were tried, each with
+tick 11 and every later edge where the uniform clock puts them:
+
+- Ticks 0 to 10 just before tick 11, rst_n released 1 ns ahead of them.
+  inject at typical took 9220 points and 39170 Newton iterations against
+  10108 and 43513 (10 % fewer), since the fast ticks still resolve every
+  switching event (about 1300 points). Every code of inject, channel, adc
+  and agree at typical and fast_hot was as in CI, but the sampler now let
+  go of the CSA output 22 ns before tick 11 instead of 106 ns, the CSA's
+  reset level had not settled by tick 16, and cycle 0's 0 pC sample at
+  fast_hot came out 0.20 mV (0.37 LSB) lower than with the uniform clock.
+- Ticks 0 to 10 from the usual tick 0, clk then resting low until tick 11.
+  The samples then matched the uniform clock's to 10 uV at typical and 4 uV
+  at fast_hot, but inject's 0 pC code at typical turned from 85 to 86
+  (sample 0.28471 V against 0.284701 V), which moves its figure from -1.62
+  to -2.62 LSB. That sample lies within a few hundredths of an LSB of a code
+  edge, where the time step history of the conversion decides the code.
+
+The first form changes what cycle 0 measures, and the second moves a code
+for a saving of about 4 % of CI's analysis, so neither was taken.
+
+Two solver settings were tried on inject as well. ``.options klu`` cut the
+matrix factor time from 44 s to 13 s but needed 83927 iterations instead of
+43513 (221 s against 172 s at typical, codes unchanged). ``set xtrtol=2``
+cut the iterations by 14 % and gave codes 85 and 497 at typical but 95 and
+507 at fast_hot, where the committed settings give 96. Neither was taken.
+
+The converter deck of the linearity and agree benches is now written from
+bench/adc.sp with its input source and stop time replaced
+(bench/model_bench.py, converter_deck), where it used to repeat that deck's
+blocks. The generated deck has the same blocks, inputs and stop time (3217
+ns), and gave the converter tables of the CI run at 95e1820 (21.5, 21.0,
+20.5, 21.0 and 22.0 LSB high at typical, 28.0, 27.0, 26.5, 27.0 and 28.5 at
+fast_hot) and inl of 0.6480 and 1.1321 LSB in ``signoff sim
+signoff/puma.toml linearity --samples 0 --corner typical,fast_hot``.
