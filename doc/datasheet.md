@@ -214,8 +214,12 @@ What is unmet or not measured:
   converter's error out.
 - The benches delay every control of the logic by 0.45 ns from the clk pin,
   while the routed logic puts them out up to 1.0 ns after the pin at the
-  slow corner and needs cmp about 0.75 ns ahead of the edge. Benches with
-  the routed delays have not been run (doc/design_review.rst, G1 to G3).
+  slow corner and needs cmp about 0.75 ns ahead of the edge. channel, adc
+  and inject with the routed delays gave CI's codes at slow_cold and
+  slow_hot, and a gate-level simulation of the routed netlist with its SDF
+  found no glitch on csa_rst, dac_trk or cmp_strobe at slow or fast, with
+  0.15 ns of margin at the closest gate (doc/runs_outside_ci.rst). Both
+  run outside CI.
 - enc keeps only 5 e of margin at fast_hot and 80 e at slow_hot. ENC is an
   estimate from .noise runs at the reset, amplification and comparator
   operating points, because ngspice has no periodic noise analysis.
@@ -360,19 +364,19 @@ nearest half LSB. The dnl bench leaves it out (signoff/pending).
 
 Each block's shortest bench was run outside CI at four corners that the
 specification's ranges allow but the limits leave out (doc/runs_outside_ci.rst,
-spice/ of commit 5b4cb42).
+spice/ of commit 5b4cb42, settle again at 1b658a2).
 
 | Corner | Process | Supply | Temp. | Resistors, MIM | Result |
 |---|---|---|---|---|---|
 | slow_cold_high | ss | 1.32 V | 0 C | wcs | stability, settle, sample and comparator met |
-| fast_hot_low | ff | 1.08 V | 85 C | bcs | settle gave 11.7 LSB after a failed operating point; not decided |
+| fast_hot_low | ff | 1.08 V | 85 C | bcs | every bench met; settle 0.166 LSB from a converged operating point |
 | slow_fast_caps | ss | 1.08 V | 0 C | bcs | every bench met; channel converts 4 pC to 949 and keeps its rows |
 | fast_slow_caps | ff | 1.32 V | 85 C | wcs | every bench met |
 
-At fast_hot_low the settle bench's operating point failed and ngspice went on
-from a transient one, so the miss may belong to the operating point or to the
-CSA at 1.08 V and 85 C on fast devices. It stays open until a run with a
-converged operating point tells them apart. The comparator's offset doubles
+A first settle run at fast_hot_low gave 11.7 LSB after its operating point
+failed and ngspice went on from a transient one, which left the CSA's gate
+filters off their DC levels. make crossings now runs settle with that
+fallback turned off, and the converged run gives 0.166 LSB. The comparator's offset doubles
 at the two capacitor crossings (about 10.9 mV), which the trim absorbs.
 
 ## Layout
@@ -390,7 +394,8 @@ tools/plot_layout.py.
 | Run | Command | Commit | Folder |
 |---|---|---|---|
 | CI | `bash .ci/run` on a fresh clone, 2026-12-22 | 42db4bd | build/signoff/puma, build/signoff/puma_csa |
-| routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | 7c03117 | build/outside_routed |
+| routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
+| gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
 | outside CI | `make crossings`, `make drift`, `make package` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
 
 The plots come from the CI run's folder by
