@@ -131,17 +131,26 @@ drift: build
 		signoff sim bench/drift.toml drift --samples 0 --corner $$corner $$at --out build/outside_drift/$$(echo $$run | tr ':=' '--') | grep "^drift" ; \
 	done
 
-# adc with the references through a test chip's package, against the 10 ohm of the
-# reference buffer (outside CI)
-PACKAGE_CORNERS := slow_cold fast_hot
+# adc with the references through a test chip's package, bare and with the test chip's
+# network beside the macro, against the 10 ohm of the reference buffer (outside CI); each
+# copy also writes the reference nodes at the die, unlinearized so that ringing between
+# the 0.1 ns points stays visible, to refs.dat
+PACKAGE_CORNERS := slow_cold,fast_hot
+PACKAGE_SETUPS := buffer:0 package:1 testchip:2
+PACKAGE_NODES := v(vrefp) v(vrefn) v(vcm) v(xdac.vrp) v(xdac.vrn) v(top) v(cmp_strobe) v(xdac.wn)
 
 package: build
 	mkdir -p build/outside_package
-	sed 's#^\.include bench/sources.inc#&\n.param ref_package=1#' bench/adc.sp > build/outside_package/adc.sp
-	sed 's#^deck = "bench/adc.sp"#deck = "build/outside_package/adc.sp"#' signoff/puma.toml > build/outside_package/puma.toml
-	for corner in $(PACKAGE_CORNERS); do \
-		signoff sim signoff/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/buffer-$$corner | grep "^adc" ; \
-		signoff sim build/outside_package/puma.toml adc --samples 0 --corner $$corner --out build/outside_package/package-$$corner | grep "^adc" ; \
+	for setup in $(PACKAGE_SETUPS); do \
+		name=$${setup%%:*}; \
+		sed 's#^\.include bench/sources.inc#&\n.param ref_package='$${setup#*:}'#; s#^\.control#.save $(PACKAGE_NODES)\n&#; s#^linearize#set wr_singlescale\nset wr_vecnames\nwrdata refs.dat $(PACKAGE_NODES)\n&#' bench/adc.sp > build/outside_package/adc_$$name.sp ; \
+		grep -q '^wrdata refs.dat' build/outside_package/adc_$$name.sp || exit 1; \
+		sed "s#^deck = \"bench/adc.sp\"#deck = \"build/outside_package/adc_$$name.sp\"#" signoff/puma.toml > build/outside_package/$$name.toml ; \
+		grep -q "adc_$$name.sp" build/outside_package/$$name.toml || exit 1; \
+	done
+	for setup in $(PACKAGE_SETUPS); do \
+		name=$${setup%%:*}; \
+		signoff sim build/outside_package/$$name.toml adc --samples 0 --corner $(PACKAGE_CORNERS) -j 2 --out build/outside_package/$$name | grep "^adc" || exit 1; \
 	done
 
 # channel, adc and inject with the routed logic's delays from the clk pin at the slow

@@ -256,6 +256,19 @@ Attempt 3d: reference decoupling
   offset in the converter, which the pedestal trim absorbs and the adc row
   counts.
 
+References through a package
+  Bonded through a package (0.5 ohm, 2 nH), every adc code moved by +24 to
+  +25 LSB at slow_cold and +63 to +64 at fast_hot. vcm has no decoupling in
+  the macro, and each strobe draws up to 0.45 pC from it into the
+  comparator's input pair, which the 2 nH can't supply, so vcm fell by 73
+  to 87 mV at the decisions and rang. The 22 pF on the references behind
+  2.0 ohm rang with the bond as well (Q near 4). 22 pF with 10 ohm on vcm
+  left 9 codes, and 44 to 89 pF left 2 to 3. The test chip now carries 118
+  pF on vcm behind 1 ohm and 10 ohm in series with each reference, which
+  leaves +1 to -3 codes common to all codes. The same parts inside puma_dac
+  left enc at fast_hot 0.03 e under its limit, so the macro keeps its 10
+  ohm interface (doc/runs_outside_ci.rst, Package on the references).
+
 Logic
 -----
 

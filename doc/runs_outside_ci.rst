@@ -7,11 +7,12 @@ limits leave out, the pedestal at a vpre trimmed once at typical, and the
 converter with its references bonded through a package. Each has a make
 target, and each set below names the commands that made its figures.
 
-Every run was made on 2026-12-22 between 04:32 and 05:35 UTC with
-``--samples 0``, on spice/ as committed in 5b4cb42, with puma_csa_core and
-puma_injector extracted from the drawn cells in build/layout and the other
-blocks as schematics. spice/puma_dac.spice has changed its reference
-decoupling since, and no run below includes that change.
+Unless its section says otherwise, every run was made on 2026-12-22 between
+04:32 and 05:35 UTC with ``--samples 0``, on spice/ as committed in 5b4cb42,
+with puma_csa_core and puma_injector extracted from the drawn cells in
+build/layout and the other blocks as schematics. The settle runs at the
+crossings, the package, routed-delay and gate-level runs were made later,
+on the spice/ of ed6f2dd, which is the macro's now.
 
 Crossings
 ---------
@@ -272,48 +273,137 @@ In the ASIC the references come from its own buffer, which the benches model
 as ideal sources behind 10 ohm (bench/sources.inc). A test chip with bonded
 references sees the package instead: 0.5 ohm and 2 nH in series and 1 pF at
 the pin. bench/sources.inc selects that network for vrefp, vrefn and vcm when
-a deck sets ``.param ref_package=1``, and keeps the 10 ohm lines unchanged
+a deck sets ``.param ref_package=1``, adds the test chip's own network
+beside the macro (below) with ``ref_package=2``, and keeps the 10 ohm lines
 by default. signoff only takes a parameter through ``--at`` when the deck
 uses it in braces, and ``.if`` can't, so ``make package`` writes a copy of
-bench/adc.sp with that line and a copy of signoff/puma.toml that points the
-adc bench at it, as noise-table does for enc::
+bench/adc.sp for each setup (buffer, package and testchip), and a copy of
+signoff/puma.toml for each. Every copy also saves vrefp, vrefn and vcm at
+the die, the DAC's vrp and vrn behind its resistors, the top plate, the
+strobe and the gate of the top-plate switch. They write them to refs.dat
+beside adc.dat before ``linearize``, so that ringing between the 0.1 ns
+points stays visible::
 
-  signoff sim signoff/puma.toml adc --samples 0 --corner CORNER --out build/outside_package/buffer-CORNER
-  signoff sim build/outside_package/puma.toml adc --samples 0 --corner CORNER --out build/outside_package/package-CORNER
+  signoff sim build/outside_package/SETUP.toml adc --samples 0 --corner slow_cold,fast_hot -j 2 --out build/outside_package/SETUP
 
-The adc row fails at both corners either way (code_errors 6, from the
+The buffer and package runs were made on 2026-12-22 at commit 95e1820 from
+21:47 to 22:01 UTC (28 CPU-minutes of analysis), the testchip runs at
+commit 3bd21e8 from 23:29 to 23:37 UTC (7.5 CPU-minutes), all on the
+macro's spice/ of ed6f2dd. The expected codes are 255, 256, 511, 512, 767
+and 768. The adc row fails in every run (code_errors 6, from the
 comparator's offset), so the table compares code with code.
 
-==========  =============================  =============================  ===========
-Corner      10 ohm (buffer-CORNER)         Package (package-CORNER)       Moved
-==========  =============================  =============================  ===========
-slow_cold   269, 270, 525, 526, 781, 782   294, 294, 550, 550, 806, 807   +24 to +25
-fast_hot    284, 285, 540, 540, 797, 798   350, 351, 606, 606, 865, 866   +66 to +68
-==========  =============================  =============================  ===========
+=========  ============================  ============================  ============================
+Corner     10 ohm (buffer)               Package (package)             Package and network (testchip)
+=========  ============================  ============================  ============================
+slow_cold  269, 269, 525, 525, 781, 781  293, 294, 549, 550, 806, 806  270, 270, 526, 526, 782, 782
+fast_hot   282, 283, 538, 538, 794, 795  346, 346, 601, 602, 858, 858  279, 280, 535, 536, 792, 792
+=========  ============================  ============================  ============================
 
-The expected codes are 255, 256, 511, 512, 767 and 768. Every code moves, by
-24 to 25 codes (13 mV) at slow_cold and by 66 to 68 codes (35 to 37 mV) at
-fast_hot. The steps between the codes stay within 2 codes of the 10 ohm
-run's, so the package acts almost entirely as an offset at the comparator's
-decisions, which points at vcm (the comparator's reference input and the top
-plate's level) or at a common droop of the references at the strobe, rather
-than at the bit weights. The runs saved none of the reference nodes, so
-which of them rings is not known yet. The package runs took 16 to 17
-wall-clock minutes against 6 to 8 for the 10 ohm runs, probably because the
-step control follows the ringing.
+The bare package moves every code by +24 to +25 at slow_cold and +63 to +64
+at fast_hot. With the test chip's network the codes sit within +1
+(slow_cold) and -3 to -2 (fast_hot) of the buffer's, a shift common to all
+six codes, which the channel's pedestal trim absorbs.
 
-Off-chip decoupling can't help, because the 2 nH lies between it and the
-die. What the result asks for is MIM on vrefp, vrefn and vcm inside
-puma_dac, so that the package's inductance is hidden at the frequencies of a
-bit trial. An estimate, not yet simulated: the 2 nH exceeds the 10 ohm that
-the benches show to work above 0.8 GHz, so each node needs at least 20 pF
-(10 ohm of reactance at 0.8 GHz), with a series damping resistor near
-sqrt(L / C), about 10 ohm, in place of the 1.6 ohm rsil and 2.4 pF of these runs.
-That LC rings at about 0.8 GHz and decays with 0.4 ns, well inside the 5 ns
-from a trial's bit to its strobe. 20 pF of cap_cmim is about 13,300 um2 a
-node, 0.04 mm2 for all three. The working tree's puma_dac now has about 22 pF
-on vrefp and vrefn (not on vcm), which these runs predate. ``make package``
-on it tells whether that is enough, and has not been run yet.
+It is vcm that moves. At fast_hot through the package, vcm at the die fell
+by 73 to 87 mV 0.2 ns after each strobe and rang by up to 109 mV, and before
+the later strobes of a conversion it was still 14 to 17 mV low. The
+references and vrp and vrn moved by 8 mV at most. With the 10 ohm source the
+same strobes pulled vcm down by 39 mV for a moment and by 3 to 5 mV 0.2 ns
+later. Each strobe draws 0.15 to 0.27 pC from vcm in its first 0.5 ns, and
+0.34 to 0.45 pC in all (slow_cold to fast_hot), into the gates of the
+comparator's input pair. Its kickback compensation assumes that vcm is held
+by its source. The 22 pF on vrefp and vrefn took the fast_hot shift only
+from 66 to 68 codes (the run before ed6f2dd) to 63 to 64.
+
+Off-chip capacitance can't fix this. The package model already puts an ideal
+source 0.5 ohm behind the 2 nH, which no capacitor on the board improves on,
+and that moved every code by 24 to 64. Over the 0.3 to 1 ns of a strobe's
+kick the 2 nH alone is 6 to 13 ohm, so the charge must come from the die.
+
+Sizing
+~~~~~~
+
+We sized the decoupling with short runs of the same decks, stopped at 450 ns
+after the first code (cycle 1, input 0.25 LSB below the edge of code 256).
+They had ideal resistors, and 70 um by 70 um cap_cmim units (7.4 pF each at
+typical) at the bench's vcm node, and for the references a copy of the
+netlist. Each took 1 to 2.5 CPU-minutes. The first code moved as below (an
+empty cell was not run). The damper is a further 8 ohm and 14.7 pF in series
+from vrp and from vrn to ground.
+
+==============  ====================  ===========================  ==========================
+vcm             vrp and vrn resistor  slow_cold (10 ohm, package)  fast_hot (10 ohm, package)
+==============  ====================  ===========================  ==========================
+nothing         2.0 ohm                                            282, 346
+22 pF, 10 ohm   2.0 ohm                                            279, 288
+44 pF, 5 ohm    2.0 ohm                                            279, 282
+89 pF, 2.5 ohm  2.0 ohm                                            279, 282
+44 pF, 5 ohm    10 ohm                                             279, 282
+44 pF, 2 ohm    10 ohm                                             277, 276
+59 pF, 2 ohm    10 ohm                268, 271                     278, 278
+59 pF, 2 ohm    4 ohm                 268, 271
+59 pF, 2 ohm    2.0 ohm and damper    268, 271
+89 pF, 2.5 ohm  10 ohm                269, 271                     280, 281
+89 pF, 1 ohm    10 ohm                268, 271
+118 pF, 1 ohm   10 ohm                269, 270                     279, 279
+178 pF, 1 ohm   10 ohm                269, 270
+10 nF, 0.5 ohm  10 ohm                270, 271                     282, 283
+==============  ====================  ===========================  ==========================
+
+Two things are needed. The 2.0 ohm (the kit's value for the rsil of
+ed6f2dd, whose comment said 1.6 ohm) in front of the 22 pF on each reference
+lets the 2 nH ring against it with a Q near 4. A bit trial's ringing still
+showed a few mV at its strobe, worth 3 codes at fast_hot even with 89 pF on
+vcm, and a resistor near sqrt(2 nH / 22 pF) = 9.5 ohm damps it. On vcm,
+60 to 90 pF still left 2 to 3 codes at slow_cold, where the kick is slower
+and the bond supplies more of it than the 10 ohm source does, and 118 pF
+left one. An ideal 10 nF on vcm also leaves one code at both corners, so
+the last code comes from elsewhere (the top plate's sample of vcm and the
+references), and more MIM on vcm would not remove it.
+
+The network is the test chip's, and sits beside the macro: 118 pF of
+cap_cmim on vcm (16 units of 70 um by 70 um, 78,400 um2, 106 to 130 pF over
+the corners) behind a 1.0 ohm rsil (16 um by 1 um), and a 10 ohm rsil (3 um
+by 3 um) in series with each reference pin, ahead of the 22 pF and 2.0 ohm
+inside puma_dac. vcm reaches the comparator at the pin, not behind the
+1 ohm, so that resistor must stay small. The -3 to -2 codes at fast_hot are
+those of a firmly held vcm. The same parts inside puma_dac (the 10 ohm in
+place of its 2.0 ohm) moved the 10 ohm runs' codes by as much, and left
+the package runs within +2 and -1 codes of them.
+
+That trial inside the macro also showed why the network stays outside it.
+inject, adc and enc, run with and without it::
+
+  signoff sim signoff/puma.toml inject adc --samples 0 --corner typical,fast_hot -j 2 --out build/ci_with2/inject_adc
+  signoff sim signoff/puma.toml enc --samples 0 --corner typical,slow_cold,slow_hot,fast_hot -j 2 --out build/ci_with2/enc
+
+gave these figures (the runs without it used the same commands on an export
+of commit 95e1820):
+
+======  =========  ============================  ============================
+Bench   Corner     Without                       With the network in puma_dac
+======  =========  ============================  ============================
+inject  typical    85, 497, -1.62 LSB            85, 496, -2.62 LSB
+inject  fast_hot   96, 507, -2.62 LSB            94, 505, -2.62 LSB
+adc     typical    276, 277, 532, 532, 788, 789  275, 275, 531, 531, 787, 788
+adc     fast_hot   282, 283, 538, 538, 794, 795  280, 280, 535, 536, 792, 793
+enc     typical    3474.6 e                      3478.0 e
+enc     slow_cold  3209.5 e                      3211.0 e
+enc     slow_hot   3920.0 e                      3922.3 e
+enc     fast_hot   3995.4 e                      3999.97 e
+======  =========  ============================  ============================
+
+enc at fast_hot keeps only 0.03 e of its 4000 e with vcm held by its own
+MIM, because the comparator then decides sooner (0.328 ns against 0.334 ns
+in its window bench) and its share rose from 1901 to 1917 e. In the ASIC the
+buffer holds vcm for every channel, so the macro keeps its 10 ohm interface
+and a bonded test chip carries the network. A first trial had a 9.7 ohm
+rsil (2 um by 1.5 um) in puma_dac. enc's operating point at slow_cold then
+failed (gmin and source stepping), and ngspice went on from a transient
+operating point with the CSA input at 0.019 V and reported 3281 e. The enc
+bench does not reject such a start (signoff/pending, op_fallback).
+
 Routed logic delays
 -------------------
 

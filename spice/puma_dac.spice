@@ -118,8 +118,8 @@ Cwgn gn vss {2f + 0.2f*wvn/1u}
 * The comparator's kickback returns through the plates and the references, and with
 * 2.4 pF on each reference it moved the low codes against the middle ones by 2 LSB at
 * fast_hot. About 22 pF on each holds the references still enough.
-Xrdp vrefp vrp vss rsil w=8u l=1u  ; 1.6 ohm
-Xrdn vrefn vrn vss rsil w=8u l=1u  ; 1.6 ohm
+Xrdp vrefp vrp vss rsil w=8u l=1u  ; 2.0 ohm
+Xrdn vrefn vrn vss rsil w=8u l=1u  ; 2.0 ohm
 Xcp1 vrp vss cap_cmim w=70u l=70u  ; 7.4 pF each
 Xcp2 vrp vss cap_cmim w=70u l=70u
 Xcp3 vrp vss cap_cmim w=70u l=70u

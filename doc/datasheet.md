@@ -129,22 +129,31 @@ The benches drive vrefp, vrefn, vcm and vpre from ideal sources behind
 10 ohm as well. ibias is a 10 uA current source into the pin. clk, rst_n,
 sync and test come through 50 ohm with 0.1 ns edges.
 
-Inside puma_dac, vrefp and vrefn each pass a 1.6 ohm rsil resistor onto
+Inside puma_dac, vrefp and vrefn each pass a 2.0 ohm rsil resistor onto
 about 22 pF of MIM decoupling. vcm has no decoupling of its own. The
 comparator's kickback returns through the plates and the references, and
 with 2.4 pF of decoupling it moved low codes against middle ones by about
-2 LSB at fast_hot. The 22 pF holds that within the inject row.
+2 LSB at fast_hot. The 22 pF holds that within the inject row. Each strobe
+also draws 0.34 to 0.45 pC from vcm into the comparator's input pair, which
+the 10 ohm source supplies.
 
-A test chip that bonds the references through a package is not supported
-yet. The package run (`make package`, doc/runs_outside_ci.rst) put 0.5 ohm,
-2 nH and 1 pF at the pin on vrefp, vrefn and vcm, and every ADC code moved
-by 24 to 25 LSB at slow_cold and by 66 to 68 LSB at fast_hot against the
-10 ohm runs. The steps between codes stayed within 2 codes, so the package
-acts as an offset at the decisions. That run predates the 22 pF decoupling
-and has not been repeated on it, and vcm still has none. Off-chip
-decoupling can't help, because the 2 nH lies between it and the die. The
-estimate of that page is at least 20 pF on each of vrefp, vrefn and vcm with
-about 10 ohm of series damping.
+A test chip that bonds vrefp, vrefn and vcm through a package (0.5 ohm,
+2 nH and 1 pF at the pin) needs a network of its own beside the macro,
+because capacitance behind the bond can't deliver a strobe's charge in
+time. The bare package moved every ADC code by +24 to +25 LSB at slow_cold
+and +63 to +64 LSB at fast_hot. With the network below the codes lie within
++1 (slow_cold) and -3 to -2 LSB (fast_hot) of the 10 ohm runs, an offset
+common to all codes that the pedestal trim absorbs (`make package`,
+doc/runs_outside_ci.rst).
+
+| Pin | Test chip network beside the macro |
+|---|---|
+| vrefp, vrefn | 10 ohm in series (rsil 3 um by 3 um), which damps the bond against the macro's 22 pF |
+| vcm | 118 pF of MIM (78,400 um2) to vss behind 1.0 ohm, at the pin |
+
+The network stays out of the macro. Inside puma_dac it left enc at
+fast_hot 0.03 e under its limit, and the ASIC's buffer holds vcm for every
+channel.
 
 ## Specification
 
