@@ -287,9 +287,9 @@ points stays visible::
   signoff sim build/outside_package/SETUP.toml adc --samples 0 --corner slow_cold,fast_hot -j 2 --out build/outside_package/SETUP
 
 The buffer and package runs were made on 2026-12-22 at commit 95e1820 from
-21:47 to 22:01 UTC (28 CPU-minutes of analysis), the testchip runs at
-commit 3bd21e8 from 23:29 to 23:37 UTC (7.5 CPU-minutes), all on the
-macro's spice/ of ed6f2dd. The expected codes are 255, 256, 511, 512, 767
+21:47 to 22:01 UTC (28 CPU-minutes of analysis), the testchip runs on the
+tree of commit f7b9a67 from 23:29 to 23:37 UTC (7.5 CPU-minutes), all on
+the macro's spice/ of ed6f2dd. The expected codes are 255, 256, 511, 512, 767
 and 768. The adc row fails in every run (code_errors 6, from the
 comparator's offset), so the table compares code with code.
 
