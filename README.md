@@ -39,7 +39,7 @@ every bench simulates them extracted.
 ## Results
 
 Every figure below comes from one run: `bash .ci/run` on a fresh clone of
-commit 42db4bd on 2026-12-22 (the spec/values.csv and command logs of
+commit abe2906 on 2026-12-22 (the spec/values.csv and command logs of
 build/signoff/puma and build/signoff/puma_csa). The CSA core and the
 injector are simulated from their extracted layouts (Magic, capacitance
 only, the core's fingers merged as in doc/run_time.rst), the other blocks as
@@ -79,7 +79,7 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 signoff/puma.toml ended SIGNOFF OPEN, with adc_code_errors as its only
 failed row, which signoff/pending lists, and its three planted faults
 caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short by
-inl at 34.1 to 72.5 LSB over the corners, logic_park_late by logic_bench
+dnl at -1 LSB in all 30 samples, logic_park_late by logic_bench
 with 8708 failed checks). signoff/puma_csa.toml ended
 SIGNOFF PASS (zero DRC errors, LVS match on the merged netlist, its
 stability row met at every corner, the layout fault caught).
@@ -161,15 +161,17 @@ so that the pedestal landed on code 33.
 
 ### Run time
 
-The run took 47.0 minutes on 8 cores, with 285 CPU-minutes in all and 284
-core-minutes of analysis by tools/cpu_time.py: inject's 34 runs 106,
-linearity's 8 runs (four of them the planted DAC fault) 47, agree 47,
-channel 32, dnl's 30 runs 18, adc 13, power 7, and the rest under 6 each.
-That misses both the 25 minutes on 8 cores and the 200 core-minutes aimed
-at (ci_time in signoff/pending). Merging the extracted core's fingers
-halved inject and channel against the run at ed6f2dd (396 core-minutes,
-doc/run_time.rst), and the model benches, with their transistor converter
-and channel runs, added 97.
+The run took 56.6 minutes on 8 cores and 302 CPU-minutes in all, while
+other simulations kept two of the cores busy. ngspice's analysis time and
+the command benches' CPU time (tools/cpu_time.py) came to 341 minutes:
+inject's 34 runs 144, agree 48, channel 41, dnl's 60 runs (30 of them the
+planted DAC fault) 37, linearity 26, adc 14, power 11, and the rest under 8
+each. The run at 95e1820, with the planted DAC fault still on the inl row,
+took 53.4 minutes and 335 CPU-minutes with the machine to itself, and the
+run at 42db4bd 47.0 minutes and 284 core-minutes of analysis. All miss the 25 minutes on 8 cores and the 200 core-minutes
+aimed at (ci_time in signoff/pending, doc/failures.rst, CI time). The
+planted DAC fault now fails the dnl row instead of inl, so the faults
+check took 560 s instead of 694 s.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.
@@ -207,7 +209,7 @@ make layout      # GDS of the drawn cells in build/layout
 make noise-table # enc with the CSA core's devices listed, on the schematic
 make crossings   # each block's shortest bench at the corners of bench/crossings.toml
 make drift       # pedestal drift with vpre trimmed at typical
-make package     # the adc bench with its references through a package model
+make package     # the adc bench through a package model, bare and with the test chip network
 make routed-delays # channel, adc and inject with the routed logic's delays at the slow corners
 make gate-level  # the routed logic in Icarus with its SDF at slow and fast, glitches counted
 ```

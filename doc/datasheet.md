@@ -159,7 +159,7 @@ channel.
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`bash .ci/run` on a fresh clone of commit 42db4bd, see Runs).
+in the CI run (`bash .ci/run` on a fresh clone of commit abe2906, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -402,10 +402,11 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | 42db4bd | build/signoff/puma, build/signoff/puma_csa |
+| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | abe2906 | build/signoff/puma, build/signoff/puma_csa |
 | routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
 | gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
-| outside CI | `make crossings`, `make drift`, `make package` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
+| outside CI | `make crossings`, `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
+| package | `make package` (doc/runs_outside_ci.rst) | 95e1820, f7b9a67 | build/outside_package |
 
 The plots come from the CI run's folder by
 
