@@ -85,9 +85,8 @@ the run named in the README, or the pending row that keeps the item open.
        the run of .ci/run at commit 42db4bd took 47.0 minutes on 8 cores and
        284 core-minutes of analysis, 106 of them in inject's 34 runs and 94
        in the model benches, with the extracted core's fingers merged (396
-       at ed6f2dd before the merge), and the run at abe2906 56.6 minutes and
-       302 CPU-minutes on a shared machine. Open in signoff/pending
-       (ci_time).
+       at ed6f2dd before the merge), and the run at 1000bfa 47.2 minutes and
+       291 CPU-minutes. Open in signoff/pending (ci_time).
    * - C1
      - The reset switch's thermal noise freezes about 2250 e on the input at
        slow_hot, which the 300 e budget for switches leaves out; weighting

@@ -387,8 +387,10 @@ Attempt 3: cycle 0, solver settings and the planted DAC fault
   Cycle 0 on a fast clock). None was taken. The planted fault
   dac_group_short now fails the dnl row, whose 30 short runs fill the 8
   cores, where the linearity row reran four runs of about 7 minutes each,
-  each with its transistor converter. That saves about 5 core-minutes and
-  about 7 minutes of the faults check's wall time.
+  each with its transistor converter. That saved about 5 core-minutes, and
+  the faults check took 632 s instead of 694 s. The run at commit 1000bfa
+  took 47.2 minutes and 291 CPU-minutes, against 53.4 minutes and 335
+  CPU-minutes at 95e1820 on the same machine.
 
 Where it stands
   The profile of inject puts 112 s of its 172 s into device evaluation and

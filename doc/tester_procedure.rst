@@ -158,7 +158,7 @@ real-number model with the parameters of each corner, after the ramp that
 gives its own inl row. The model has no noise in these runs, and takes the
 converter's code-dependent error from a transistor converter at five code
 centres. From the CI run (``bash .ci/run`` on a fresh clone of commit
-abe2906, the linearity bench's command logs):
+1000bfa, the linearity bench's command logs):
 
 ==========  =====  ========  ===========  ==========  ========  ========
 Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max

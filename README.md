@@ -39,7 +39,7 @@ every bench simulates them extracted.
 ## Results
 
 Every figure below comes from one run: `bash .ci/run` on a fresh clone of
-commit abe2906 on 2026-12-22 (the spec/values.csv and command logs of
+commit 1000bfa on 2026-12-23 (the spec/values.csv and command logs of
 build/signoff/puma and build/signoff/puma_csa). The CSA core and the
 injector are simulated from their extracted layouts (Magic, capacitance
 only, the core's fingers merged as in doc/run_time.rst), the other blocks as
@@ -161,17 +161,17 @@ so that the pedestal landed on code 33.
 
 ### Run time
 
-The run took 56.6 minutes on 8 cores and 302 CPU-minutes in all, while
-other simulations kept two of the cores busy. ngspice's analysis time and
-the command benches' CPU time (tools/cpu_time.py) came to 341 minutes:
-inject's 34 runs 144, agree 48, channel 41, dnl's 60 runs (30 of them the
-planted DAC fault) 37, linearity 26, adc 14, power 11, and the rest under 8
-each. The run at 95e1820, with the planted DAC fault still on the inl row,
-took 53.4 minutes and 335 CPU-minutes with the machine to itself, and the
-run at 42db4bd 47.0 minutes and 284 core-minutes of analysis. All miss the 25 minutes on 8 cores and the 200 core-minutes
-aimed at (ci_time in signoff/pending, doc/failures.rst, CI time). The
-planted DAC fault now fails the dnl row instead of inl, so the faults
-check took 560 s instead of 694 s.
+The run took 47.2 minutes on 8 cores and 291 CPU-minutes in all.
+ngspice's analysis time and the command benches' CPU time
+(tools/cpu_time.py) came to 290 minutes: inject's 34 runs 111, agree 46,
+dnl's 60 runs (30 of them the planted DAC fault) 38, channel 35, linearity
+23, adc 14, and the rest under 7 each. The run at 95e1820, with the
+planted DAC fault still on the inl row, took 53.4 minutes and 335
+CPU-minutes on the same machine, and the run at 42db4bd 47.0 minutes and
+284 core-minutes of analysis. All miss the 25 minutes on 8 cores and the
+200 core-minutes aimed at (ci_time in signoff/pending, doc/failures.rst,
+CI time). With the planted DAC fault on the dnl row the faults check took
+632 s instead of 694 s.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.

@@ -159,7 +159,7 @@ channel.
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`bash .ci/run` on a fresh clone of commit abe2906, see Runs).
+in the CI run (`bash .ci/run` on a fresh clone of commit 1000bfa, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -402,7 +402,7 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, 2026-12-22 | abe2906 | build/signoff/puma, build/signoff/puma_csa |
+| CI | `bash .ci/run` on a fresh clone, 2026-12-23 | 1000bfa | build/signoff/puma, build/signoff/puma_csa |
 | routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
 | gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
 | outside CI | `make crossings`, `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
