@@ -178,23 +178,16 @@ GATE_CORNERS := slow fast
 GATE_IVERILOG := iverilog -g2012 -gspecify -ginterconnect -DGATE_LEVEL -I tests/logic -I $(GATE) -s tb_puma_gates
 
 gate-level:
-	test -s $(FLOW_RESULTS)/6_final.v -a -s $(FLOW_RESULTS)/6_final.odb -a -s build/flow/slow.spef -a -s build/flow/fast.spef || bash flow/run.sh
+	test -s $(FLOW_RESULTS)/6_final.v -a -s build/flow/slow.sdf -a -s build/flow/fast.sdf || bash flow/run.sh
 	mkdir -p $(GATE)
 	python3 tools/gate_level.py cells $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(GATE)/sg13g2_stdcell.v
-	python3 tools/gate_level.py probes $(FLOW_RESULTS)/6_final.v $(KIT_CELLS)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(GATE)/probes.svh
+	python3 tools/gate_level.py probes $(FLOW_RESULTS)/6_final.v $(LIBERTY) $(GATE)/probes.svh
 	$(IVERILOG) -I tests/logic -s tb_puma_gates -o $(GATE)/tb_rtl.vvp tests/logic/tb_puma_gates.sv $(RTL)
 	vvp -n $(GATE)/tb_rtl.vvp > $(GATE)/rtl.log || { tail -20 $(GATE)/rtl.log; exit 1; }
 	grep '^\(codes\|glitches\|mismatches\)' $(GATE)/rtl.log | sed 's/^/rtl: /'
 	for corner in $(GATE_CORNERS); do \
-		case $$corner in \
-			slow) lib=sg13g2_stdcell_slow_1p08V_125C.lib; select=max ;; \
-			fast) lib=sg13g2_stdcell_fast_1p32V_m40C.lib; select=min ;; \
-		esac; \
-		STA_ODB=$(FLOW_RESULTS)/6_final.odb STA_LIB=$(KIT_CELLS)/lib/$$lib STA_SPEF=build/flow/$$corner.spef \
-		PUMA_SDC=flow/puma_logic.sdc STA_SDF=$(GATE)/$$corner.sta.sdf \
-			openroad -no_init -no_splash -exit flow/write_sdf.tcl > $(GATE)/sdf_$$corner.log 2>&1 \
-			|| { tail -20 $(GATE)/sdf_$$corner.log; exit 1; }; \
-		python3 tools/gate_level.py sdf $(FLOW_RESULTS)/6_final.v $(GATE)/$$corner.sta.sdf $(GATE)/$$corner.sdf || exit 1; \
+		case $$corner in slow) select=max ;; fast) select=min ;; esac; \
+		python3 tools/gate_level.py sdf $(FLOW_RESULTS)/6_final.v build/flow/$$corner.sdf $(GATE)/$$corner.sdf || exit 1; \
 		$(GATE_IVERILOG) -T$$select -o $(GATE)/tb_$$corner.vvp tests/logic/tb_puma_gates.sv $(FLOW_RESULTS)/6_final.v \
 			$(GATE)/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v > $(GATE)/compile_$$corner.log 2>&1 \
 			|| { grep -v 'Timing checks are not supported' $(GATE)/compile_$$corner.log | head -20; exit 1; }; \

@@ -15,16 +15,6 @@ vvcm vcm_source 0 0.55
 rvrefp vrefp_source vrefp 10
 rvrefn vrefn_source vrefn 10
 rvcm vcm_source vcm 10
-.elseif (ref_package == 1)
-rvrefp vrefp_source vrefp_bond 0.5
-lvrefp vrefp_bond vrefp 2n
-cvrefp vrefp 0 1p
-rvrefn vrefn_source vrefn_bond 0.5
-lvrefn vrefn_bond vrefn 2n
-cvrefn vrefn 0 1p
-rvcm vcm_source vcm_bond 0.5
-lvcm vcm_bond vcm 2n
-cvcm vcm 0 1p
 .else
 rvrefp vrefp_source vrefp_bond 0.5
 lvrefp vrefp_bond vrefp_pad 2n
@@ -35,6 +25,12 @@ cvrefn vrefn_pad 0 1p
 rvcm vcm_source vcm_bond 0.5
 lvcm vcm_bond vcm 2n
 cvcm vcm 0 1p
+.endif
+.if (ref_package == 1)
+vpad_p vrefp_pad vrefp 0
+vpad_n vrefn_pad vrefn 0
+.endif
+.if (ref_package == 2)
 
 * test chip network
 * Each reference pin takes about 10 ohm in series, near sqrt(2 nH / 22 pF), which

@@ -464,7 +464,7 @@ Gate-level simulation
 ``make gate-level`` simulates the flow's final netlist (build/flow, made by
 ``bash flow/run.sh`` when it is missing) in Icarus with SDF that OpenSTA
 writes from the routed database, the kit's Liberty and the scaled SPEF of
-each corner (flow/write_sdf.tcl). The slow run takes the slow Liberty,
+each corner (flow/corner_sta.tcl, before it sets the derate). The slow run takes the slow Liberty,
 slow.spef and the SDF's maximum delays, the fast run the fast Liberty,
 fast.spef and the minimum delays. The SDF carries no derate.
 

@@ -10,6 +10,9 @@ source $::env(PUMA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_SPEF)
 
+# SDF for the gate-level simulation, without the derate
+write_sdf -digits 4 -no_timestamp $::env(STA_SDF)
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

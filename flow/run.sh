@@ -45,7 +45,7 @@ for corner in slow fast; do
     fast) lib=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
   STA_CORNER=$corner STA_ODB=$results/6_final.odb STA_LIB=$lib STA_SPEF=$work/$corner.spef \
-    STA_REPORT=$work/sta_$corner.rpt \
+    STA_REPORT=$work/sta_$corner.rpt STA_SDF=$work/$corner.sdf \
     openroad -no_init -no_splash -exit "$root/flow/corner_sta.tcl" > "$work/sta_$corner.log" 2>&1 || {
       tail -20 "$work/sta_$corner.log" >&2
       echo "flow: STA at $corner failed" >&2
