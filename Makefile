@@ -145,7 +145,7 @@ package: build
 		name=$${setup%%:*}; \
 		sed 's#^\.include bench/sources.inc#&\n.param ref_package='$${setup#*:}'#; s#^\.control#.save $(PACKAGE_NODES)\n&#; s#^linearize#set wr_singlescale\nset wr_vecnames\nwrdata refs.dat $(PACKAGE_NODES)\n&#' bench/adc.sp > build/outside_package/adc_$$name.sp ; \
 		grep -q '^wrdata refs.dat' build/outside_package/adc_$$name.sp || exit 1; \
-		sed "s#^deck = \"bench/adc.sp\"#deck = \"build/outside_package/adc_$$name.sp\"#" signoff/puma.toml > build/outside_package/$$name.toml ; \
+		sed "s#^deck = \"bench/adc.sp\"#deck = \"build/outside_package/adc_$$name.sp\"#" bench/adc.toml > build/outside_package/$$name.toml ; \
 		grep -q "adc_$$name.sp" build/outside_package/$$name.toml || exit 1; \
 	done
 	for setup in $(PACKAGE_SETUPS); do \
@@ -165,9 +165,10 @@ routed-delays: build
 		sed 's#^\.include spice/puma_logic_cosim.spice#.include build/outside_routed/puma_logic_cosim.spice#' bench/$$deck.sp > build/outside_routed/$$deck.sp ; \
 		grep -q '^\.include build/outside_routed/puma_logic_cosim.spice' build/outside_routed/$$deck.sp || { echo "routed-delays: no cosim include in bench/$$deck.sp"; exit 1; } ; \
 	done
-	sed 's#^deck = "bench/\(channel\|adc\|inject\)\.sp"#deck = "build/outside_routed/\1.sp"#' signoff/puma.toml > build/outside_routed/puma.toml
-	test $$(grep -c '^deck = "build/outside_routed/' build/outside_routed/puma.toml) -eq $(words $(ROUTED_BENCHES))
-	signoff sim build/outside_routed/puma.toml $(ROUTED_BENCHES) --samples 0 --corner $(ROUTED_CORNERS) -j 2 --out build/outside_routed/run > build/outside_routed/run.txt || { tail -20 build/outside_routed/run.txt; exit 1; }
+	sed 's#^deck = "bench/\(channel\|inject\)\.sp"#deck = "build/outside_routed/\1.sp"#' signoff/puma.toml > build/outside_routed/puma.toml
+	sed 's#^include = "signoff/puma.toml"#include = "build/outside_routed/puma.toml"#; s#^deck = "bench/adc\.sp"#deck = "build/outside_routed/adc.sp"#' bench/adc.toml > build/outside_routed/adc.toml
+	test $$(cat build/outside_routed/puma.toml build/outside_routed/adc.toml | grep -c '^deck = "build/outside_routed/') -eq $(words $(ROUTED_BENCHES))
+	signoff sim build/outside_routed/adc.toml $(ROUTED_BENCHES) --samples 0 --corner $(ROUTED_CORNERS) -j 2 --out build/outside_routed/run > build/outside_routed/run.txt || { tail -20 build/outside_routed/run.txt; exit 1; }
 	grep "^channel\|^adc\|^inject" build/outside_routed/run.txt
 
 # the routed logic in Icarus with its SDF at the slow and fast corners, against the

@@ -14,6 +14,7 @@ FREQUENCY = 100e3
 LSB = 0.55 / 1024
 VREFN = 0.25
 CHARGE_STEPS_PER_LSB = 32
+COARSE_STRIDE = 8
 CYCLE_NS = 32 * 9.625
 
 # tester procedure (doc/tester_procedure.rst)
@@ -283,10 +284,22 @@ def comparator_offset(run_dir, env, attenuation):
     return -trip / attenuation
 
 
-# Converter on transistors: bench/adc.sp with its inputs at code centres across
+# Converter on transistors: bench/adc.sp with two inputs at each of five codes across
 # the range and its stop time moved to match
 
-ERROR_CODES = (32, 256, 512, 768, 992)
+# Each pair lies a quarter of an LSB inside either edge of the code at the ends, and a
+# quarter of an LSB either side of the carries 256, 512 and 768, which are the inputs
+# of the code-error row.
+ERROR_POINTS = ((32, (0.25, 0.75)), (256, (-0.25, 0.25)), (512, (-0.25, 0.25)),
+                (768, (-0.25, 0.25)), (992, (0.25, 0.75)))
+ERROR_CODES = tuple(code for code, _ in ERROR_POINTS)
+CARRIES = (256, 512, 768)
+
+
+def converter_inputs():
+    """[(input V, code of an ideal converter, whether the code-error row counts it)]."""
+    return [(VREFN + (code + fraction) * LSB, math.floor(code + fraction), code in CARRIES)
+            for code, fractions in ERROR_POINTS for fraction in fractions]
 ADC_DECK = "bench/adc.sp"
 INPUT_SOURCE = re.compile(r"^vinput input_source 0 pwl\(.*?\)\n(?!\+)", re.MULTILINE | re.DOTALL)
 ADC_STOP = re.compile(r"^tran 0\.1n ([0-9.]+)n 0 0\.5n$", re.MULTILINE)
@@ -333,15 +346,26 @@ def valid_codes(path):
     return codes
 
 
+def carry_errors(codes, points):
+    """Codes at the carries' inputs that differ from an ideal converter's."""
+    if len(codes) != len(points):
+        raise BenchError(f"converter: {len(codes)} codes for {len(points)} inputs")
+    return sum(1 for code, (_, ideal, counted) in zip(codes, points) if counted and code != ideal)
+
+
 def converter_error(run_dir, env, offset):
-    """[(level V, error V)]: the trip point's move beyond the comparator's own offset."""
-    # two inputs a code, a quarter of an LSB inside either edge, give the error
-    # to the nearest half LSB
-    inputs = [VREFN + (code + fraction) * LSB for code in ERROR_CODES for fraction in (0.25, 0.75)]
-    simulate(run_dir, "converter", converter_deck(inputs), env)
+    """([(level V, error V)], [LSB high at each code], wrong codes at the carries).
+
+    The error is the trip point's move beyond the comparator's own offset, and a pair
+    of inputs gives it to the nearest half LSB."""
+    points = converter_inputs()
+    simulate(run_dir, "converter", converter_deck([level for level, _, _ in points]), env)
     codes = valid_codes(os.path.join(run_dir, "converter_codes.dat"))
-    if len(codes) < len(inputs):
-        raise BenchError(f"converter: {len(codes)} codes out, {len(inputs)} expected")
+    if len(codes) < len(points):
+        raise BenchError(f"converter: {len(codes)} codes out, {len(points)} expected")
+    codes = codes[:len(points)]
+    wrong = carry_errors(codes, points)
+
     # the model decides sample > level + offset + error, so a converter that reads
     # e LSB high puts the error at -e LSB less the offset
     table = []
@@ -349,12 +373,13 @@ def converter_error(run_dir, env, offset):
     with open(os.path.join(run_dir, "converter.txt"), "w") as handle:
         for index, code in enumerate(ERROR_CODES):
             pair = codes[2 * index:2 * index + 2]
-            high = (pair[0] + pair[1]) / 2 - code
-            level = VREFN + (code + 0.5) * LSB
+            ideal = [point[1] for point in points[2 * index:2 * index + 2]]
+            high = (pair[0] + pair[1] - ideal[0] - ideal[1]) / 2
+            level = sum(point[0] for point in points[2 * index:2 * index + 2]) / 2
             table.append((level, -high * LSB - offset))
             found.append(high)
             handle.write(f"code {code}: {pair[0]} and {pair[1]}, {high:+.1f} LSB at {level:.6f} V\n")
-    return table, found
+    return table, found, wrong
 
 
 # Model runs
@@ -447,7 +472,32 @@ def ramp(run_dir, parameters, name):
     step = cf * LSB * 1e12 / CHARGE_STEPS_PER_LSB
     count = int(math.ceil(4.0 / step)) + 1
     charges = [min(4.0, index * step) for index in range(count)]
-    trim, codes = run_model(run_dir, name, [(charge, 0, 0) for charge in charges], parameters)
+
+    # The model has no noise and no memory from cycle to cycle, and a SAR's code
+    # never falls as its input rises, so a coarse pass finds the intervals that
+    # hold a transition and only those are simulated point by point. The codes
+    # of the other points equal those at both ends of their interval.
+    coarse = list(range(0, count, COARSE_STRIDE))
+    if coarse[-1] != count - 1:
+        coarse.append(count - 1)
+    trim, found = run_model(run_dir, name + "_coarse", [(charges[i], 0, 0) for i in coarse], parameters)
+    codes = [None] * count
+    for index, code in zip(coarse, found):
+        codes[index] = code
+    fine = [index for low, high in zip(coarse, coarse[1:]) if codes[low] != codes[high]
+            for index in range(low + 1, high)]
+    if fine:
+        fine_trim, found = run_model(run_dir, name + "_fine", [(charges[i], 0, 0) for i in fine], parameters)
+        if fine_trim != trim:
+            raise BenchError(f"ramp: trim code {fine_trim} in the fine pass against {trim}")
+        for index, code in zip(fine, found):
+            codes[index] = code
+    for low, high in zip(coarse, coarse[1:]):
+        if codes[low] == codes[high]:
+            codes[low + 1:high] = [codes[low]] * (high - low - 1)
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError("ramp: the model's code falls as the charge rises")
+
     with open(os.path.join(run_dir, name + ".dat"), "w") as handle:
         for charge, code in zip(charges, codes):
             handle.write(f"{charge:.9g} {code}\n")
@@ -517,6 +567,9 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .control
 set num_threads=1
+* Gmin stepping never finds the channel's operating point and takes about 9 s
+* to fail, so source stepping goes first. A failed operating point still voids the run.
+optran 1 0 1 0 1u 0
 set code_trim
 stop when time > 1n
 tran 0.1n 1370n 0 0.4n
@@ -564,7 +617,7 @@ def main():
     # converter each, and a smooth error over the range moves no single code width
     errors = ()
     if mode != "dnl":
-        errors, converted = converter_error(run_dir, env, offset)
+        errors, converted, wrong = converter_error(run_dir, env, offset)
     write_parameters(parameters, csa, curve, weights, rest, offset, errors)
 
     print(f"csa_vbase_v = {csa['csa_vbase']:.6f}")
@@ -574,6 +627,7 @@ def main():
     if errors:
         for code, high in zip(ERROR_CODES, converted):
             print(f"converter_high_lsb_{code} = {high:.1f}")
+        print(f"code_errors = {wrong}")
 
     if mode in ("dnl", "linearity"):
         trim, charges, codes = ramp(run_dir, parameters, "ramp")

@@ -11,8 +11,7 @@ import model_bench  # noqa: E402
 
 
 def inputs():
-    return [model_bench.VREFN + (code + fraction) * model_bench.LSB
-            for code in model_bench.ERROR_CODES for fraction in (0.25, 0.75)]
+    return [level for level, _, _ in model_bench.converter_inputs()]
 
 
 def test_inputs_and_stop():
@@ -43,3 +42,26 @@ def test_unexpected_adc_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
     with pytest.raises(model_bench.BenchError, match="expected form"):
         model_bench.converter_deck(inputs())
+
+
+def test_carry_inputs():
+    # the code-error row's inputs, a quarter of an LSB either side of 256, 512 and 768
+    carries = [(round(level, 7), ideal) for level, ideal, counted in model_bench.converter_inputs() if counted]
+    assert carries == [(0.3873657, 255), (0.3876343, 256), (0.5248657, 511), (0.5251343, 512),
+                       (0.6623657, 767), (0.6626343, 768)]
+
+
+def test_carry_errors():
+    points = model_bench.converter_inputs()
+    ideal = [code for _, code, _ in points]
+    assert model_bench.carry_errors(ideal, points) == 0
+    # an error at an end code is not counted, one at a carry is, either way
+    shifted = list(ideal)
+    shifted[0] += 1
+    shifted[2] += 1
+    shifted[5] -= 1
+    assert model_bench.carry_errors(shifted, points) == 2
+    high = [code + 20 for code in ideal]
+    assert model_bench.carry_errors(high, points) == 6
+    with pytest.raises(model_bench.BenchError):
+        model_bench.carry_errors(ideal[:-1], points)
