@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Channel model benches: block simulations at the run's corner give the model its parameters."""
 
+import contextlib
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -22,6 +24,15 @@ GAIN_LEVELS = (0.5, 1.0)
 GAIN_REPEATS = 4
 DENSITY_CYCLES = 16384
 DENSITY_TOP_V = 1.0
+
+# Time limits of one run, a few times its usual length. The transistor converter and
+# channel take 5 to 6 minutes, the rest well under one, and signoff stops the whole
+# bench at 30 minutes.
+NGSPICE = "ngspice"
+VVP = "vvp"
+BLOCK_MINUTES = 4
+TRANSISTOR_MINUTES = 15
+MODEL_MINUTES = 4
 
 
 class BenchError(Exception):
@@ -69,21 +80,82 @@ def inlined(path):
     return lines
 
 
-def simulate(run_dir, name, body, env):
+def limited(argv, run_dir, log, minutes, name):
+    """Runs argv in its own process group, which is killed once the run passes its time limit."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(argv, cwd=run_dir, stdin=subprocess.DEVNULL, stdout=handle,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            return process.wait(minutes * 60)
+        except subprocess.TimeoutExpired:
+            with contextlib.suppress(ProcessLookupError):
+                os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise BenchError(f"{name}: still running after {minutes:g} minutes, run voided; see {log}") from None
+
+
+SIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
+QUOTED = re.compile(r'"([^"]*)"')
+
+
+def linked_images(text, run_dir):
+    """The deck with each d_cosim image linked into the run folder under a lower-case name."""
+    # ngspice lowercases the quoted sim_args, and Icarus then either hangs on its lock or
+    # runs on without the logic, so no path with a capital letter may reach it
+    count = 0
+
+    def link(match):
+        nonlocal count
+        if match[1].startswith("-"):
+            return match[0]
+        path = match[1] if os.path.isabs(match[1]) else os.path.join(ROOT, match[1])
+        if not os.path.isfile(path):
+            raise BenchError(f"no co-simulation image {path}: run make first")
+        place = os.path.join(run_dir, f"cosim{count}")
+        count += 1
+        if os.path.lexists(place):
+            os.remove(place)
+        os.symlink(path, place)
+        return f'"./{os.path.basename(place)}"'
+
+    return SIM_ARGS.sub(lambda match: match[1] + QUOTED.sub(link, match[2]) + match[3], text)
+
+
+def lowercase_safe(text, name):
+    """Refuses a deck with a quoted string that ngspice would lowercase on its way to a model."""
+    control = False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else "*"
+        if word.startswith("*"):
+            continue
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control and word not in (".include", ".inc", ".lib"):
+            for string in QUOTED.findall(line):
+                if string != string.lower():
+                    raise BenchError(f'{name}: ngspice lowercases "{string}" and would not find it,'
+                                     " keep the file under a lower-case path")
+
+
+def simulate(run_dir, name, body, env, minutes=None):
     """Runs one deck with the corner's header and cells and returns its log."""
+    body = linked_images(body, run_dir)
+    lowercase_safe(body, name)
     deck = os.path.join(run_dir, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {env['SIGNOFF_HEADER']}\n.include cells_once.spice\n")
         handle.write(body)
         handle.write("\n.end\n")
     log = os.path.join(run_dir, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
+    status = limited([NGSPICE, "-b", deck], run_dir, log, minutes or BLOCK_MINUTES, name)
     with open(log, errors="replace") as handle:
         text = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|error:|Transient op", text, re.MULTILINE):
+    if status != 0 or re.search(r"^Error|error:|Transient op", text, re.MULTILINE):
         raise BenchError(f"{name}: ngspice failed, see {log}")
+    if re.search(r"Unable to open input file|co-simulator \w+ counts: \d+/0\b", text):
+        raise BenchError(f"{name}: the co-simulation image did not load, see {log}")
     return text
 
 
@@ -338,7 +410,7 @@ def converter_error(run_dir, env, offset):
     # two inputs a code, a quarter of an LSB inside either edge, give the error
     # to the nearest half LSB
     inputs = [VREFN + (code + fraction) * LSB for code in ERROR_CODES for fraction in (0.25, 0.75)]
-    simulate(run_dir, "converter", converter_deck(inputs), env)
+    simulate(run_dir, "converter", converter_deck(inputs), env, TRANSISTOR_MINUTES)
     codes = valid_codes(os.path.join(run_dir, "converter_codes.dat"))
     if len(codes) < len(inputs):
         raise BenchError(f"converter: {len(codes)} codes out, {len(inputs)} expected")
@@ -386,11 +458,13 @@ def run_model(run_dir, name, cycles, parameters):
             handle.write(f"{charge:.9g} {vtest:.6g} {test}\n")
     if not os.path.exists(MODEL_IMAGE):
         raise BenchError(f"no {MODEL_IMAGE}: run make first")
-    result = subprocess.run(["vvp", "-n", MODEL_IMAGE, f"+params={parameters}",
-                             f"+cycles={cycles_path}", f"+out={out_path}"],
-                            cwd=run_dir, capture_output=True, text=True, timeout=1800)
-    if result.returncode != 0 or "Error" in result.stdout:
-        raise BenchError(f"model run {name} failed: {result.stdout[-500:]}")
+    log = os.path.join(run_dir, name + ".vvp.log")
+    status = limited([VVP, "-n", MODEL_IMAGE, f"+params={parameters}", f"+cycles={cycles_path}",
+                      f"+out={out_path}"], run_dir, log, MODEL_MINUTES, f"model run {name}")
+    with open(log, errors="replace") as handle:
+        output = handle.read()
+    if status != 0 or "Error" in output:
+        raise BenchError(f"model run {name} failed: {output[-500:]}")
     codes = {}
     trim = None
     with open(out_path) as handle:
@@ -536,7 +610,7 @@ wrdata channel_codes.dat v(valid) v(vddd) v(code9) v(code8) v(code7) v(code6) v(
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 """
-    text = simulate(run_dir, "channel", body, env)
+    text = simulate(run_dir, "channel", body, env, TRANSISTOR_MINUTES)
     trim = int(printed(text, "trim_code"))
     codes = valid_codes(os.path.join(run_dir, "channel_codes.dat"))
     # codes come out with valid, of cycles 0 (the trim) to 3
@@ -567,39 +641,44 @@ def main():
         errors, converted = converter_error(run_dir, env, offset)
     write_parameters(parameters, csa, curve, weights, rest, offset, errors)
 
-    print(f"csa_vbase_v = {csa['csa_vbase']:.6f}")
-    print(f"csa_cf_pf = {csa['csa_cf'] * 1e12:.5f}")
-    print(f"dac_msb_weight = {weights[9]:.4f}")
-    print(f"cmp_offset_mv = {offset * 1e3:.4f}")
+    # figures go out once every run has finished, so that a failed run leaves none
+    figures = [f"csa_vbase_v = {csa['csa_vbase']:.6f}", f"csa_cf_pf = {csa['csa_cf'] * 1e12:.5f}",
+               f"dac_msb_weight = {weights[9]:.4f}", f"cmp_offset_mv = {offset * 1e3:.4f}"]
     if errors:
         for code, high in zip(ERROR_CODES, converted):
-            print(f"converter_high_lsb_{code} = {high:.1f}")
+            figures.append(f"converter_high_lsb_{code} = {high:.1f}")
 
     if mode in ("dnl", "linearity"):
         trim, charges, codes = ramp(run_dir, parameters, "ramp")
         dnl_min, inl_max, _, _ = linearity(charges, codes)
-        print(f"trim_code = {trim}")
-        print(f"code_0pc = {codes[0]}")
-        print(f"code_4pc = {codes[-1]}")
+        figures.append(f"trim_code = {trim}")
+        figures.append(f"code_0pc = {codes[0]}")
+        figures.append(f"code_4pc = {codes[-1]}")
         if mode == "dnl":
-            print(f"dnl_min_lsb = {dnl_min:.4f}")
+            figures.append(f"dnl_min_lsb = {dnl_min:.4f}")
         else:
-            print(f"inl_lsb = {inl_max:.4f}")
+            figures.append(f"inl_lsb = {inl_max:.4f}")
             for name, value in tester(run_dir, parameters).items():
-                print(f"{name} = {value}")
+                figures.append(f"{name} = {value}")
     else:
         _, model = run_model(run_dir, "agree", [(2, 0, 0), (4, 0, 0), (0, 0, 0)], parameters)
         trim, transistor = channel_codes(run_dir, env)
-        print(f"transistor_trim_code = {trim}")
+        figures.append(f"transistor_trim_code = {trim}")
         for index, charge in ((2, 0), (0, 2), (1, 4)):
-            print(f"model_code_{charge}pc = {model[index]}")
-            print(f"transistor_code_{charge}pc = {transistor[index]}")
-        print(f"code_delta_lsb = {model[0] - transistor[0]}")
+            figures.append(f"model_code_{charge}pc = {model[index]}")
+            figures.append(f"transistor_code_{charge}pc = {transistor[index]}")
+        figures.append(f"code_delta_lsb = {model[0] - transistor[0]}")
+    print("\n".join(figures))
+
+
+def run():
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run())
