@@ -135,7 +135,7 @@ DAC
   are scaled by weight (MSB: 192 um PMOS to vrefp, 48 um NMOS to vrefn). Each
   side turns off at once and on after a long-channel delay, which gives at
   least 1.1 ns of break-before-make at fast_hot. The references pass an rsil
-  damping resistor of about 1.6 ohm and 22 pF of MIM decoupling inside the
+  damping resistor of about 2.0 ohm and 22 pF of MIM decoupling inside the
   block, which keeps the comparator's kickback, returning through the plates,
   from moving the references with the code. A trial settles to within 0.03 LSB at the strobe at slow_cold.
 
@@ -199,7 +199,7 @@ Figures moved from the plan
 Figure                 Plan          Now         Reason
 =====================  ============  ==========  ======================================
 CSA and bias power     1.66 mW       1.89 mW     gain boosters and filtered references
-Comparator power       0.10 mW       0.43 mW     noise needs 2 pF and a wide input pair
+Comparator power       0.10 mW       0.269 mW    noise needs 2 pF and a wide input pair
 Comparator noise       30 uV         19-32 uV    .noise estimate in the enc bench
 CSA output load        16 pF         20 pF       channel noise with the comparator counted
 Input device           (not set)     600/0.13    gm for the noise of all three sources

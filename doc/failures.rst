@@ -164,7 +164,11 @@ History and kickback
 
 Input length
   Inputs at 0.13 um slowed the integration to 2.1 ns, so they went back to
-  0.26 um.
+  0.26 um (128/0.26 um). The noise work later brought them back to 0.13 um
+  in a wider pair, 384/0.13 um, whose higher threshold raises gm/Id at the
+  start of integration (channel noise, attempt 3). The decision time at
+  slow_cold went from 2.9 to 3.4 ns, which leaves the SAR loop 0.46 ns
+  before the setup time.
 
 ADC offset
 ----------

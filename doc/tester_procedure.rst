@@ -21,9 +21,9 @@ The tester proceeds as follows, with test at 0 (or in test mode with vtest at
 0 V) and no charge on the pad.
 
 1. Measure the pad voltage while the channel is in reset (rst_n low). This is
-   the CSA's reset level Vbase, about 0.44 V at typical.
+   the CSA's reset level Vbase, about 0.41 V at typical.
 2. Set the first guess, vpre = (Vbase - 0.2671875 V) * CF / Cinj, with
-   CF / Cinj = 9 / 4. At typical this gives 0.398 V.
+   CF / Cinj = 9 / 4. At typical this gives 0.318 V.
 3. Release rst_n and read the first code. It belongs to cycle 0 and comes
    with valid in tick 11 of cycle 1.
 4. Correct vpre by the code's distance from 32:
@@ -60,7 +60,7 @@ The tester repeats steps 3 and 4 in these cases:
 
 A channel whose pedestal is still more than 2 codes from 32 after three
 corrections fails. The noise of one code is about 0.13 LSB rms (ENC of
-3831 e at fast_hot, the worst corner of the enc bench), so a single code is
+3995 e at fast_hot, the worst corner of the enc bench), so a single code is
 enough. A tester that wants a fractional pedestal averages 8 codes.
 
 The channel bench trims in the same way (bench/trim.inc). It converts 0 pC
@@ -74,26 +74,23 @@ again as the chip warms up.
 Trim results
 ~~~~~~~~~~~~
 
-=======  ========  =====  ===========  ========  ========  =====================
-Bench    Corner    First  First guess  Trimmed   Pedestal  Figure
-                   code   vpre (V)     vpre (V)  code
-=======  ========  =====  ===========  ========  ========  =====================
-inject   typical   73     0.3979       0.4474    32        error_lsb -1.62
-inject   fast_hot  78     0.1859       0.2415    33        error_lsb -2.62
-channel  typical   73     0.3979       0.4474    32        gain_error_pct -0.18
-channel  fast_hot  78     0.1859       0.2415    33        gain_error_pct 10.82
-power    typical   71     0.3979       0.4450    33        power_mw 2.264
-=======  ========  =====  ===========  ========  ========  =====================
+========  =====  ===========  ========  ========  =====================
+Corner    First  First guess  Trimmed   Pedestal  Figure
+          code   vpre (V)     vpre (V)  code
+========  =====  ===========  ========  ========  =====================
+typical   85     0.3182       0.3822    33        gain_error_pct -0.30
+fast_hot  96     0.0979       0.1752    33        gain_error_pct 10.58
+========  =====  ===========  ========  ========  =====================
 
-These come from ``signoff sim signoff/puma.toml BENCH --corner CORNER
---samples 0`` with the settings of doc/run_time.rst, on a copy of commit
-892d6bd (spice/ as committed there) carrying these benches. Without the code
-step the pedestal sat at the first code, 71 to 78. The pedestal lands on 32
-or 33 because the trim moves the start level by whole codes, so the 0 pC
-sample keeps the place within its code that the first sample had. At
-fast_hot the 0 pC code is 32 with tighter simulator tolerances and 33 with
-the benches' own (doc/run_time.rst). Power, with the logic as kit cells,
-saw a first code of 71 where the benches with d_cosim saw 73.
+These come from the channel bench, ``signoff sim signoff/puma.toml channel
+--corner CORNER --samples 0`` on the files of commit 600cdc6, whose spice/
+and channel deck are those of the README's run, and their codes and gain
+errors match the README's. Vbase was 0.4086 V at typical and 0.3107 V at
+fast_hot. Without the code step the pedestal would sit at the first code,
+85 to 96. The pedestal lands on 32 or 33 because the trim moves the start
+level by whole codes, so the 0 pC sample keeps the place within its code
+that the first sample had. At fast_hot the 0 pC code is 32 with tighter
+simulator tolerances and 33 with the benches' own (doc/run_time.rst).
 
 Step 2: trimming again as the temperature changes
 -------------------------------------------------
