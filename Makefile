@@ -44,9 +44,11 @@ logic-test: $(BUILD)/tb_puma_logic.vvp
 
 # the logic inside the channel model, with an ideal CSA and DAC (signoff's logic bench);
 # compiled on every run, so that a planted fault in the RTL is always seen
+# The run takes seconds, so a vvp still running after 2 minutes has hung and fails the bench.
 logic-bench: | $(BUILD)
 	$(IVERILOG) -I tests/logic -s tb_puma_channel -o $(BUILD)/tb_puma_channel.vvp tests/logic/tb_puma_channel.sv $(MODEL) $(RTL)
-	vvp -n $(BUILD)/tb_puma_channel.vvp +params=tests/cases/logic_model.params
+	timeout 120 vvp -n $(BUILD)/tb_puma_channel.vvp +params=tests/cases/logic_model.params; status=$$?; \
+	[ $$status -ne 124 ] || echo "logic-bench: vvp still running after 2 minutes, run voided" >&2; exit $$status
 
 # placed and routed SAR logic from the stock ORFS flow, with its slack at the slow and fast corners
 flow:
