@@ -30,9 +30,6 @@ xlogic clk rst_n sync test cmp csa_rst inj_pre inj_test dac_trk dac_top dac_park
 
 * six codes, at tick 11 of cycles 1 to 6
 .control
-* Gmin stepping never finds the channel's operating point and takes about 9 s
-* to fail, so source stepping goes first. A failed operating point still voids the run.
-optran 1 0 1 0 1u 0
 tran 0.1n 1985n 0 0.5n
 linearize
 set wr_singlescale

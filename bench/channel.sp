@@ -31,9 +31,6 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 * Steps go up to 0.4 ns, not the default 0.1 ns tstep (doc/run_time.rst). At 0.5 ns
 * the slow_hot run stopped on a time step of 6e-22 s in cycle 0.
 .control
-* Gmin stepping never finds the channel's operating point and takes about 9 s
-* to fail, so source stepping goes first. A failed operating point still voids the run.
-optran 1 0 1 0 1u 0
 set code_trim
 stop when time > 1n
 tran 0.1n 1985n 0 0.4n

@@ -25,9 +25,6 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 * make this the longest row of CI, which a trim cycle would lengthen by half.
 * (steps up to 0.5 ns, not the default 0.1 ns tstep: doc/run_time.rst)
 .control
-* Gmin stepping never finds the channel's operating point and takes about 9 s
-* to fail, so source stepping goes first. A failed operating point still voids the run.
-optran 1 0 1 0 1u 0
 stop when time > 1n
 tran 0.1n 750n 0 0.5n
 .endc

@@ -642,9 +642,6 @@ xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .control
 set num_threads=1
-* Gmin stepping never finds the channel's operating point and takes about 9 s
-* to fail, so source stepping goes first. A failed operating point still voids the run.
-optran 1 0 1 0 1u 0
 set code_trim
 stop when time > 1n
 tran 0.1n 1370n 0 0.4n

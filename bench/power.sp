@@ -36,9 +36,6 @@ vlogic_d vddd vddd_logic 0
 * move the power, and with the logic as kit cells each cycle costs about 7 CPU-minutes
 * (steps up to 0.5 ns, not the default 0.1 ns tstep: doc/run_time.rst)
 .control
-* Gmin stepping never finds the channel's operating point and takes about 9 s
-* to fail, so source stepping goes first. A failed operating point still voids the run.
-optran 1 0 1 0 1u 0
 stop when time > 1n
 tran 0.1n 325n 0 0.5n
 .endc
