@@ -1,18 +1,31 @@
 # puma-charge build
 
 BUILD := build/logic
-KIT_CELLS := /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+# kit paths, all under PDK_ROOT
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell
+KIT_MODELS := $(KIT)/libs.tech/ngspice/models
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays gate-level plots test deps demo clean
+.PHONY: all kit build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays gate-level plots test deps demo clean
 
 all: build
 
-build: logic-cosim logic-netlist model layout extracted
+build: kit logic-cosim logic-netlist model layout extracted
+
+# A wrong PDK_ROOT would otherwise show up much later, as Magic's 'invalid command
+# name sg13g2::cap_cmim_defaults' or a netlist that can't find its cells.
+kit:
+	@for path in $(MAGICRC) $(KIT_MODELS) $(KIT_CELLS); do \
+		test -e $$path || { echo "kit: no $$path (PDK_ROOT=$(PDK_ROOT) must be the folder that holds ihp-sg13g2)" >&2; exit 1; }; \
+	done
 
 logic-cosim: $(BUILD)/puma_logic.vvp
 
@@ -30,10 +43,10 @@ logic-netlist: $(BUILD)/puma_logic_cells.spice
 $(BUILD)/puma_logic.vvp: rtl/puma_logic_cosim.sv $(RTL) | $(BUILD)
 	$(IVERILOG) -s puma_logic_cosim -o $@ $^
 
-$(BUILD)/puma_logic_synth.json: $(RTL) tools/synth_logic.tcl | $(BUILD)
+$(BUILD)/puma_logic_synth.json: $(RTL) tools/synth_logic.tcl | $(BUILD) kit
 	LIBERTY=$(LIBERTY) OUT=$(BUILD)/puma_logic_synth yosys -q -l $(BUILD)/synth.log -c tools/synth_logic.tcl
 
-$(BUILD)/puma_logic_cells.spice: $(BUILD)/puma_logic_synth.json tools/cells_netlist.py spice/puma_logic_cosim.spice
+$(BUILD)/puma_logic_cells.spice: $(BUILD)/puma_logic_synth.json tools/cells_netlist.py spice/puma_logic_cosim.spice | kit
 	python3 tools/cells_netlist.py $< $(CELL_SPICE) spice/puma_logic_cosim.spice $@
 
 $(BUILD)/tb_puma_logic.vvp: tests/logic/tb_puma_logic.sv tests/logic/tick_reference.svh $(RTL) | $(BUILD)
@@ -53,12 +66,9 @@ flow:
 	bash flow/run.sh
 
 # drawn cells: Magic places the kit's generators, KLayout adds the resistor markers that Magic leaves out
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
 layout: build/layout/puma_injector.gds build/layout/puma_csa_core.gds
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mark_resistors.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mark_resistors.py | kit
 	mkdir -p $(@D)
 	rm -f $@
 	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
@@ -72,7 +82,7 @@ MERGED := build/extracted_merged
 
 extracted: $(MERGED)/puma_csa_core.spice
 
-$(MERGED)/puma_csa_core.spice: build/layout/puma_csa_core.gds spice/puma_csa_core.spice signoff/puma.toml tools/merge_fingers.py
+$(MERGED)/puma_csa_core.spice: build/layout/puma_csa_core.gds spice/puma_csa_core.spice signoff/puma.toml tools/merge_fingers.py | kit
 	mkdir -p $(@D)
 	grep -v '^extracted = ' signoff/puma.toml > $(@D)/magic.toml
 	signoff extract $(@D)/magic.toml puma_csa_core --out $(@D)/log --to $(@D)/magic
@@ -214,7 +224,7 @@ plots:
 	$(PYTHON) tools/plot_enc.py $(ENC_RUN) doc/enc_corners.png
 
 # tests of the project's own code: measurement, trim and the logic's testbench
-test: deps build
+test: kit deps build
 	build/venv/bin/python -m pytest -q tests
 	$(MAKE) -s logic-test
 
@@ -222,9 +232,12 @@ deps:
 	bash .ci/install
 
 # the channel converting 0 pC for the trim, then 4, 0, 2, 6 and 0 pC at typical, with its plot
-demo: deps build
-	signoff sim signoff/puma.toml channel --corner typical
-	build/venv/bin/python tools/plot_channel.py build/signoff/puma.sim.channel/spec/channel/typical/channel.dat build/channel_typical.png
+DEMO_RUN := build/signoff/puma.sim.channel/spec/channel/typical
+
+demo: kit deps build
+	@echo "demo: the channel bench at typical takes about 8 minutes on one core, with a line for every code"
+	$(PYTHON) tools/follow_run.py $(DEMO_RUN)/run.log -- signoff sim signoff/puma.toml channel --corner typical
+	$(PYTHON) tools/plot_channel.py $(DEMO_RUN)/channel.dat build/channel_typical.png
 
 $(BUILD):
 	mkdir -p $@

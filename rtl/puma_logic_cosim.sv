@@ -38,4 +38,14 @@ module puma_logic_cosim (
     assign out[3] = ~dac_trk;
     assign out[4] = ~dac_top;
 
+    // progress in ngspice's log, a line for every code the next edge puts out
+    // Nothing here waits on a delay, since a pending Icarus event could become a
+    // time point of the analog run.
+    always @(posedge in[0]) begin
+        if (in[1] && core.tick_next == 5'd11) begin
+            $display("logic: code %0d valid %0d at %0.1f ns", core.decided, core.sample_good, $realtime / 1000.0);
+            $fflush;
+        end
+    end
+
 endmodule

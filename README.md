@@ -215,7 +215,28 @@ make gate-level  # the routed logic in Icarus with its SDF at slow and fast, gli
 ```
 
 The first two targets install what they need first. The last six are runs
-outside CI, recorded in doc/runs_outside_ci.rst. CI runs `.ci/run`, which
+outside CI, recorded in doc/runs_outside_ci.rst.
+
+The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to
+/opt/pdk when it is not set. `make build` first checks that the kit's Magic
+rcfile, ngspice models and standard cells are there, and names the missing
+path and PDK_ROOT if they are not (`make kit` runs the check alone).
+
+`make demo` runs the channel bench on one core. It took 7.8 minutes
+on an 8-core machine that other simulations were sharing. While it
+runs it prints a line for each code that the logic puts out, with the
+simulated time, and the trim's code and vpre after the 0 pC cycle. The first
+code, at 117.6 ns, comes from the partial cycle after reset and is not
+valid. Then it should print:
+
+| Cycle | Charge | Code |
+|---|---|---|
+| 0 (trim) | 0 pC | 85 |
+| 1 | 4 pC | 858 |
+| 2 | 0 pC | 33 |
+| 3 | 2 pC | 444 |
+| 4 | 6 pC | 1023 |
+| 5 | 0 pC | 33 | CI runs `.ci/run`, which
 builds everything, runs `signoff run` on each configuration in signoff/,
 prints signoff/pending and the CPU time of each bench, and then runs
 `make test`.
