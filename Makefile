@@ -88,18 +88,21 @@ $(MERGED)/puma_csa_core.spice: build/layout/puma_csa_core.gds spice/puma_csa_cor
 	signoff extract $(@D)/magic.toml puma_csa_core --out $(@D)/log --to $(@D)/magic
 	python3 tools/merge_fingers.py --multiplier $(@D)/magic/puma_csa_core.spice $@
 
-# enc with the CSA core's devices listed, on the schematic (outside CI)
-NOISE_DEVICES := xcsa.xcore.xm1.nsg13_lv_nmos xcsa.xcore.xmf.nsg13_lv_pmos xcsa.xcore.xml.nsg13_lv_nmos xcsa.xcore.xmr.nsg13_lv_nmos
-NOISE_NAMES := input_device folding_source load_source reset_switch
+# enc with every device of the CSA core and the injector listed, on the schematic (outside CI)
 CORNERS := typical slow_cold slow_hot fast_hot
 
 noise-table: build
 	mkdir -p build/noise_table
-	sed 's/^set devices = ( /set devices = ( $(NOISE_DEVICES) /; s/^set device_names = ( /set device_names = ( $(NOISE_NAMES) /' bench/enc.sp > build/noise_table/enc.sp
+	python3 tools/noise_table.py deck bench/enc.sp build/noise_table/enc.sp
 	sed 's#^deck = "bench/enc.sp"#deck = "build/noise_table/enc.sp"#' signoff/puma.toml > build/noise_table/puma.toml
+	grep -q '^deck = "build/noise_table/enc.sp"' build/noise_table/puma.toml
 	for corner in $(CORNERS); do \
-		signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner $$corner --out build/noise_table/$$corner | grep "^enc" ; \
+		echo "noise-table: enc at $$corner, about 1.5 minutes"; \
+		signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner $$corner --out build/noise_table/$$corner > build/noise_table/$$corner.txt \
+			|| { tail -5 build/noise_table/$$corner.txt; exit 1; }; \
 	done
+	python3 tools/noise_table.py table build/noise_table $(CORNERS) > build/noise_table/table.md
+	cat build/noise_table/table.md
 
 # each block's shortest bench at the crossings of bench/crossings.toml, and the
 # channel where 4 pC comes closest to full scale (outside CI)

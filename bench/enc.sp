@@ -137,9 +137,11 @@ set reset_e = "$&total"
 * main devices: channel, induced gate and flicker noise
 * The drawn CSA core is simulated extracted, where its devices lose their names, so
 * only the schematic blocks' switches are listed here. make noise-table lists the
-* core's devices on the schematic.
+* core's and the injector's devices and resistors on the schematic.
 set devices = ( xdac.xmt.nsg13_lv_nmos xsample.xmn.nsg13_lv_nmos )
 set device_names = ( dac_top_switch sample_gate )
+set resistors = ( )
+set resistor_names = ( )
 set reset_shares = ( )
 foreach device $devices
   let sq = 0
@@ -147,6 +149,25 @@ foreach device $devices
     let part = onoise_total_n.{$device}_{$c}
     let sq = sq + part^2
   end
+  set reset_shares = ( $reset_shares "$&sq" )
+end
+
+* resistors: body and end noise of r3_cmc
+* These noise names hold spaces, so each is quoted and written out.
+foreach resistor $resistors
+  let sq = 0
+  let part = "onoise_total_n.{$resistor}_body thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_body 1/f noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 1 resistance thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 2 resistance thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 1 parasitic shot noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 2 parasitic shot noise"
+  let sq = sq + part^2
   set reset_shares = ( $reset_shares "$&sq" )
 end
 
@@ -159,7 +180,7 @@ noise v(sampled_w) ipad dec 20 1e3 1e10 1
 let total = onoise_total
 set amp_e = "$&total"
 
-* main devices
+* main devices and resistors
 set amp_shares = ( )
 foreach device $devices
   let sq = 0
@@ -167,6 +188,22 @@ foreach device $devices
     let part = onoise_total_n.{$device}_{$c}
     let sq = sq + part^2
   end
+  set amp_shares = ( $amp_shares "$&sq" )
+end
+foreach resistor $resistors
+  let sq = 0
+  let part = "onoise_total_n.{$resistor}_body thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_body 1/f noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 1 resistance thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 2 resistance thermal noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 1 parasitic shot noise"
+  let sq = sq + part^2
+  let part = "onoise_total_n.{$resistor}_end 2 parasitic shot noise"
+  let sq = sq + part^2
   set amp_shares = ( $amp_shares "$&sq" )
 end
 
@@ -187,9 +224,9 @@ let enc_switch_slow_e = $cfpf * 1e-12 / 1.602177e-19 * sqrt(boltz * ($temp + 273
 let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2 + comparator_e^2)
 print enc_e enc_reset_e enc_switch_slow_e enc_amp_e
 
-* main devices over both phases
+* main devices and resistors over both phases
 set k = 1
-foreach name $device_names
+foreach name $device_names $resistor_names
   let enc_{$name}_e = sqrt($reset_shares[$k] + $amp_shares[$k])
   print enc_{$name}_e
   let next = $k + 1
