@@ -526,3 +526,21 @@ The check catches a late clock at a gate. With the clock input of
 csa_rst's gate delayed to 0.56 ns in a copy of the slow SDF, the gate's
 inputs made a 37 ps pulse in every cycle, which the port never showed, and
 the run counted 30 glitches.
+
+Noise by device
+---------------
+
+``make noise-table`` runs the enc bench on the schematic of every block, with
+each transistor and resistor of puma_csa_core and puma_injector listed
+(tools/noise_table.py writes the lists into a copy of bench/enc.sp and
+checks that no device of the two schematics is left out). It was run on
+2026-12-23 between 05:07 and 05:14 UTC at commit 501c233, the four corners one
+after another, with this command for each::
+
+  signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner CORNER --out build/noise_table/CORNER
+
+The table is in the README (Noise by device). signoff sim shortens its line
+of figures for a bench that prints many, so the table is read from each
+run's log. Every log holds OSDI warnings, at the start of the first analysis,
+that the core's rhigh and rppd resistors exceed vmax, as the logs of the enc
+runs on the extracted core do.

@@ -121,8 +121,8 @@ Rows that keep less than the 20 % margin aimed at, and why:
 From the same run's enc bench (electrons at the input, the comparator in uV
 at its input too). The devices of the drawn core lose their names in the
 extracted netlist, so the bench lists the shares of the schematic blocks'
-switches only. `make noise-table` lists the core's devices on the schematic;
-it was not run on this design.
+switches only. Noise by device, below, lists the core's devices on the
+schematic.
 
 | Share | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -133,6 +133,55 @@ it was not run on this design.
 | reset switch's slow noise | 399 | 443 | 509 | 374 |
 | comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
 | total | 3475 | 3209 | 3920 | 3995 |
+
+### Noise by device
+
+`make noise-table` runs the same enc bench with every transistor and resistor
+of the CSA core and of the injector listed. It simulates the schematic, where
+the devices keep their names, while the benches of CI simulate the extracted
+core. Its totals are 11 to 18 e below those above. The table is from
+`make noise-table` at commit 501c233 on 2026-12-23, the four corners run one
+after another (7.4 minutes). Each row adds its devices' shares of both phases
+in quadrature: channel, induced gate and flicker noise for a transistor, body
+and end noise for a resistor (electrons at the input).
+
+| Source | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| input device (XM1) | 1426 | 1371 | 1534 | 1542 |
+| input cascode (XM1C) | 206 | 180 | 230 | 239 |
+| folding source (XMF) | 1413 | 1290 | 1519 | 1606 |
+| PMOS cascode (XMCF) | 88 | 68 | 89 | 116 |
+| NMOS cascode (XMCL) | 37 | 29 | 42 | 46 |
+| load source (XML) | 667 | 618 | 718 | 742 |
+| reset switch (XMR) | 189 | 273 | 287 | 192 |
+| reset resistor (XRR) | 1356 | 1286 | 1507 | 1479 |
+| reset switch driver | 240 | 211 | 248 | 270 |
+| folding source gate filter (XRPF) | 346 | 272 | 347 | 479 |
+| load source gate filter (XRNF) | 171 | 138 | 166 | 228 |
+| fold reference filter (XRFRF) | 131 | 81 | 129 | 274 |
+| input cascode gate filter (XRICF) | 231 | 161 | 228 | 349 |
+| bottom booster reference filter (XRBF) | 63 | 46 | 86 | 113 |
+| top booster | 565 | 425 | 656 | 938 |
+| bottom booster | 654 | 576 | 1040 | 907 |
+| bias mirrors and reference resistors | 409 | 342 | 567 | 579 |
+| injector vss switch (XMSG) | 84 | 87 | 105 | 91 |
+| injector vpre switch (XMSPN, XMSPP) | 138 | 182 | 210 | 124 |
+| injector vtest switch (XMSTN, XMSTP) | <1 | <1 | 1 | 2 |
+| injector gate logic and delays | 1 | 1 | 1 | 1 |
+| DAC top switch | 806 | 981 | 1079 | 760 |
+| sampling gate | 576 | 506 | 639 | 615 |
+| reset switch's slow noise | 399 | 443 | 509 | 374 |
+| comparator | 1615 | 1360 | 1748 | 1901 |
+| other devices | 776 | 642 | 761 | 856 |
+| total | 3460 | 3195 | 3902 | 3984 |
+
+The rows add in quadrature to the bench's total. The other devices row is
+the rest of it, and a copy of the deck that printed every noise part at
+typical put most of that in the bench's 10 ohm vcm source during
+amplification (about 750 e), the DAC's bottom-plate switches (about 500 e)
+and the 55 mOhm series resistor of the kit's cap_cmim model (about 200 e, at
+reset). The transistors' gate-resistance and junction parts, which the rows
+leave out, are there too, and add about 3 e to the input device.
 
 ### Power by block
 
@@ -206,7 +255,7 @@ make logic-bench # the logic inside the channel model, against the tick table
 make flow        # the logic through the stock OpenROAD flow, with its slack
 make plots       # the datasheet's plots, from the runs named in doc/datasheet.md
 make layout      # GDS of the drawn cells in build/layout
-make noise-table # enc with the CSA core's devices listed, on the schematic
+make noise-table # enc with every device of the CSA core and the injector listed, on the schematic
 make crossings   # each block's shortest bench at the corners of bench/crossings.toml
 make drift       # pedestal drift with vpre trimmed at typical
 make package     # the adc bench through a package model, bare and with the test chip network
@@ -215,19 +264,22 @@ make gate-level  # the routed logic in Icarus with its SDF at slow and fast, gli
 ```
 
 The first two targets install what they need first. The last six are runs
-outside CI, recorded in doc/runs_outside_ci.rst.
+outside CI, recorded in doc/runs_outside_ci.rst. CI runs `.ci/run`, which
+builds everything, runs `signoff run` on each configuration in signoff/,
+prints signoff/pending and the CPU time of each bench, and then runs
+`make test`.
 
 The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to
 /opt/pdk when it is not set. `make build` first checks that the kit's Magic
 rcfile, ngspice models and standard cells are there, and names the missing
 path and PDK_ROOT if they are not (`make kit` runs the check alone).
 
-`make demo` runs the channel bench on one core. It took 7.8 minutes
-on an 8-core machine that other simulations were sharing. While it
-runs it prints a line for each code that the logic puts out, with the
-simulated time, and the trim's code and vpre after the 0 pC cycle. The first
-code, at 117.6 ns, comes from the partial cycle after reset and is not
-valid. Then it should print:
+`make demo` runs the channel bench on one core. It took 7.8 minutes on an
+8-core machine that other simulations were sharing. While it runs, it prints
+a line for each code that the logic puts out, with its simulated time, and
+the trim's code and vpre after the 0 pC cycle. The first code, at 117.6 ns,
+comes from the partial cycle after reset and is not valid. The codes after
+it are these:
 
 | Cycle | Charge | Code |
 |---|---|---|
@@ -236,10 +288,7 @@ valid. Then it should print:
 | 2 | 0 pC | 33 |
 | 3 | 2 pC | 444 |
 | 4 | 6 pC | 1023 |
-| 5 | 0 pC | 33 | CI runs `.ci/run`, which
-builds everything, runs `signoff run` on each configuration in signoff/,
-prints signoff/pending and the CPU time of each bench, and then runs
-`make test`.
+| 5 | 0 pC | 33 |
 
 ## Repository
 
@@ -253,5 +302,5 @@ prints signoff/pending and the CPU time of each bench, and then runs
 | bench/ | ngspice decks, one for each transistor row, measure.py, which reads their waveforms, model_bench.py, which makes the model's parameters and runs it, and the configurations of the runs outside CI |
 | signoff/ | puma.toml (benches, cells, own rows, faults), puma_csa.toml (the drawn cells and the CSA loop on them), the locked limits and the pending list |
 | tests/ | pytest tests of the project's own code, the logic's Icarus testbenches, cases and planted faults |
-| tools/ | synthesis script, netlist writer, finger merge of the extracted core, plotting and CPU report |
+| tools/ | synthesis script, netlist writer, finger merge of the extracted core, noise table by device, the demo's progress lines, plotting and CPU report |
 | doc/ | datasheet, architecture, design review, design failures, layout, run time, tester procedure and the runs outside CI |

@@ -245,8 +245,9 @@ What is unmet or not measured:
 The enc bench gives the input-referred noise of each share, in electrons rms,
 and the comparator in uV at its own input too. The shares add in quadrature.
 The drawn CSA core loses its device names in the extracted netlist, so only
-the schematic blocks' switches are listed. `make noise-table` would list the
-core's devices on the schematic and has not been run.
+the schematic blocks' switches are listed. `make noise-table` lists every
+device of the core and the injector on the schematic, and its table is in
+the README (Noise by device).
 
 | Share | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
