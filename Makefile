@@ -238,7 +238,7 @@ deps:
 DEMO_RUN := build/signoff/puma.sim.channel/spec/channel/typical
 
 demo: kit deps build
-	@echo "demo: the channel bench at typical takes about 8 minutes on one core, with a line for every code"
+	@echo "demo: the channel bench at typical takes about 8 minutes on one core and prints every code"
 	$(PYTHON) tools/follow_run.py $(DEMO_RUN)/run.log -- signoff sim signoff/puma.toml channel --corner typical
 	$(PYTHON) tools/plot_channel.py $(DEMO_RUN)/channel.dat build/channel_typical.png
 

@@ -22,6 +22,7 @@ def test_other_kit_under_pdk_root_is_refused(tmp_path):
     (tmp_path / "nokit" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
     result = kit_check(PDK_ROOT=str(tmp_path))
     assert result.returncode != 0
+    assert f"kit: no {tmp_path}/ihp-sg13g2/" in result.stderr
     assert f"PDK_ROOT={tmp_path}" in result.stderr
 
 

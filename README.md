@@ -274,12 +274,12 @@ The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to
 rcfile, ngspice models and standard cells are there, and names the missing
 path and PDK_ROOT if they are not (`make kit` runs the check alone).
 
-`make demo` runs the channel bench on one core. It took 7.8 minutes on an
-8-core machine that other simulations were sharing. While it runs, it prints
-a line for each code that the logic puts out, with its simulated time, and
-the trim's code and vpre after the 0 pC cycle. The first code, at 117.6 ns,
-comes from the partial cycle after reset and is not valid. The codes after
-it are these:
+`make demo` runs the channel bench on one core. Two runs took 7.4 and 7.8
+minutes on an 8-core machine that other simulations were sharing. While it
+runs, it prints a line for each code that the logic puts out, with its
+simulated time, and the trim's code and vpre after the 0 pC cycle. The first
+code, at 117.6 ns, comes from the partial cycle after reset and is not valid.
+The codes after it are these:
 
 | Cycle | Charge | Code |
 |---|---|---|
