@@ -396,6 +396,24 @@ Attempt 3: cycle 0, solver settings and the planted DAC fault
   took 47.2 minutes and 291 CPU-minutes, against 53.4 minutes and 335
   CPU-minutes at 95e1820 on the same machine.
 
+Attempt 4: the operating point, the model ramp and the adc bench
+  A profile of inject at typical with perf gave 43 % of the CPU to the PSP
+  devices' evaluation (psp103.osdi), 10 % to libm inside it, and most of the
+  rest to the sparse matrix in ngspice. The DAC holds 344 of the channel's 492
+  transistors. The operating point took 11.3 s of each converting run,
+  because dynamic and true gmin stepping both fail before source stepping
+  succeeds. With gmin stepping skipped (optran 1 0 1 0 1u 0 in the converting
+  decks) it took 1.9 s, gave the same reset level to ten digits and the same
+  inject codes at typical, and source stepping converged at all four corners
+  and in all 30 mismatch samples of inject. But the agree bench's channel at
+  typical then stopped on 'Timestep too small' at 653 ns (tick 2 of cycle 2),
+  where the committed order had run through, so the decks keep ngspice's
+  order and the 9 s stay. Taken: the model ramp simulates only the intervals
+  of its charge grid where the code changes (43 to 29 CPU-s a dnl run at
+  slow_cold, the same figure in all 30 samples), and the adc bench's six
+  inputs are now six of the transistor converter's ten, so that the
+  linearity bench judges adc_code_errors and the adc bench leaves CI.
+
 Where it stands
   The profile of inject puts 112 s of its 172 s into device evaluation and
   44 s into the matrix, for about 220 time points in each conversion tick
