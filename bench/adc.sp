@@ -5,7 +5,7 @@ puma-charge ADC: inputs 0.25 LSB either side of codes 256, 512 and 768
 vtestmode test_source 0 0
 rtestmode test_source test 50
 
-* input from a 100 ohm source with the CSA's 16 pF output load; each level is
+* input from a 100 ohm source with the CSA's 20 pF output load; each level is
 * applied from tick 14 of the cycle before its sample, after the DAC has rejoined
 * the bus (cycle 0 samples level 1 too, as the first code after rst_n)
 .param tlevel={t0+14*tclk}
@@ -16,7 +16,7 @@ vinput input_source 0 pwl(0 0.3873657
 + {tlevel+4*cycle} 0.5251343 {tlevel+4*cycle+1n} 0.6623657
 + {tlevel+5*cycle} 0.6623657 {tlevel+5*cycle+1n} 0.6626343)
 rinput input_source out 100
-cload out 0 16p
+cload out 0 20p
 
 xsample out bus dac_trk vddd 0 puma_sample
 xdac bus top vrefp vrefn vcm dac_trk dac_park dac_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac

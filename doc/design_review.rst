@@ -51,14 +51,14 @@ the run named in the README, or the pending row that keeps the item open.
        slow_cold, so codes go missing near 512.
      - high
      - DAC and references within 0.25 LSB at every decision.
-     - adc at every corner, row adc_code_errors. Open: every code reads high by the comparator's kickback offset in the converter, which the channel's pedestal trim absorbs (pending row adc_code_errors, doc/failures.rst).
+     - The linearity bench's converter run at every corner, with the inputs of the adc bench, row adc_code_errors. Open: every code reads high by the comparator's kickback offset in the converter, which the channel's pedestal trim absorbs (pending row adc_code_errors, doc/failures.rst).
    * - R6
      - Behind a bond wire an MSB trial rings and leaves about 18 LSB at the
        strobe.
      - medium
      - References from the ASIC's buffer (10 ohm), damping and decoupling in
        puma_dac.
-     - adc at every corner through 10 ohm. The package-model run is listed as
+     - The converter runs of linearity and agree at every corner through 10 ohm. The package-model run (make package, on the adc bench of bench/adc.toml) is listed as
        package_run.
    * - R7
      - At slow_cold both devices of the sampling gate are nearly off at
@@ -101,7 +101,7 @@ the run named in the README, or the pending row that keeps the item open.
      - high
      - The kit cells' worst delays at ss, 1.08 V, 85 C (0.45 ns clock to
        output, 0.5 ns cmp setup) are in the d_cosim bridges at every corner.
-     - adc, inject and channel at every corner. The channel, inject and adc benches run with these delays. With them, and the comparator's 2.9 ns at slow_cold from a run of bench/comparator.sp, the loop keeps about 1 ns. The flow's SDC carries
+     - inject, channel and the converter runs of linearity and agree at every corner, which run with these delays. With them, and the comparator's 2.9 ns at slow_cold from a run of bench/comparator.sp, the loop keeps about 1 ns. The flow's SDC carries
        the same budgets (flow_setup, flow_hold); G2 and G3 below say how
        they differ from the bridges' delays.
    * - C3
@@ -164,7 +164,7 @@ pass.
        model with an ideal converter would not show.
      - high
      - See doc/failures.rst, ADC offset, attempt 3.
-     - adc at every corner (row adc_code_errors).
+     - The linearity bench's converter run at every corner (row adc_code_errors).
    * - L4
      - Codes depend on the simulator's tolerances by one or two LSB on
        inject at typical.
@@ -226,7 +226,7 @@ cases at the worst corner by hand. The findings and what was done:
        strobe also leaves the logic 0.45 ns after the clock edge.
      - medium
      - Plan corrected. The benches already model the strobe's delay.
-     - channel, inject and adc at every corner; comparator bench prints
+     - channel, inject and the converter runs at every corner; comparator bench prints
        the decision time at every corner.
    * - P5
      - The memory after a 6 pC overload goes from 0.47 LSB at 20 pF to

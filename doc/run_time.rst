@@ -536,3 +536,119 @@ ns), and gave the converter tables of the CI run at 95e1820 (21.5, 21.0,
 20.5, 21.0 and 22.0 LSB high at typical, 28.0, 27.0, 26.5, 27.0 and 28.5 at
 fast_hot) and inl of 0.6480 and 1.1321 LSB in ``signoff sim
 signoff/puma.toml linearity --samples 0 --corner typical,fast_hot``.
+
+Convergence of inject on the present design
+-------------------------------------------
+
+The convergence study above was made at 892d6bd, before the comparator,
+the input device, the CSA load and the pedestal trim changed. inject was
+run again at 600cdc6 (every block as in CI, the extracted core merged) with
+``signoff sim ... inject --samples 0``, once as committed and then with
+tighter settings in copies of signoff/puma.toml and bench/inject.sp. The
+iteration counts are ngspice's ``rusage all``; the machine carried other
+simulations, so CPU seconds are a rough guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 24 9 20 10 8 10
+
+   * - Run
+     - Corner
+     - Settings
+     - Codes
+     - Sampled levels (V)
+     - error_lsb
+     - CPU s
+     - Iterations
+   * - committed
+     - typical
+     - reltol 1e-3, 0.5 ns step limit
+     - 85, 497
+     - 0.284701, 0.506340
+     - -1.6178
+     - 183
+     - 45978
+   * - tighter
+     - typical
+     - reltol 1e-4, 0.1 ns
+     - 85, 497
+     - 0.284674, 0.506321
+     - -1.6178
+     - 363
+     - 88249
+   * - reference
+     - typical
+     - reltol 1e-4, 50 ps
+     - 85, 497
+     - 0.284673, 0.506321
+     - -1.6178
+     - 388
+     - 99016
+   * - deep reference
+     - typical
+     - reltol 1e-5, 0.1 ns
+     - 85, 497
+     - 0.284673, 0.506319
+     - -1.6178
+     - 584
+     - 148140
+   * - committed
+     - fast_hot
+     - reltol 1e-3, 0.5 ns step limit
+     - 96, 507
+     - 0.287134, 0.508512
+     - -2.6178
+     - 204
+     - 42621
+   * - step only
+     - fast_hot
+     - reltol 1e-3, 0.1 ns
+     - 96, 507
+     - 0.287121, 0.508498
+     - -2.6178
+     - 233
+     - 51410
+   * - reltol only
+     - fast_hot
+     - reltol 1e-4, 0.5 ns
+     - 97, 508
+     - 0.287108, 0.508484
+     - -2.6178
+     - 332
+     - 77480
+   * - tighter
+     - fast_hot
+     - reltol 1e-4, 0.1 ns
+     - 97, 508
+     - 0.287109, 0.508485
+     - -2.6178
+     - 390
+     - 84883
+   * - reference
+     - fast_hot
+     - reltol 1e-4, 50 ps
+     - 97, 508
+     - 0.287108, 0.508484
+     - -2.6178
+     - 439
+     - 96986
+   * - deep reference
+     - fast_hot
+     - reltol 1e-5, 0.1 ns
+     - 97, 508
+     - 0.287106, 0.508481
+     - -2.6178
+     - 627
+     - 142414
+
+At typical the committed settings give the converged codes, and the sampled
+levels agree within 30 uV (0.05 LSB). At fast_hot both codes come out one
+lower than in every tighter run (96 and 507 against 97 and 508), and the
+runs that change one setting at a time put this on reltol, not on the step
+limit. The sampled levels move by under 0.05 LSB, and the other way, so the
+error sits in the conversion. Both codes move together, so their difference
+stays 411 and the figure is -2.6178 LSB in every run: the converged figure
+meets the limit of 3 LSB with the same margin of one code as CI's. The
+printed pedestal code at fast_hot is 96 against a converged 97. The
+mismatch samples, slow_cold and slow_hot were not run at tighter settings,
+and neither was any change of trtol.
