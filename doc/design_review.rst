@@ -329,3 +329,138 @@ flow/run.sh and short OpenSTA reports on its result, and no analog bench.
      - low
      - doc/architecture.rst, Logic, corrected.
      - doc/architecture.rst.
+
+Review of the landed specification
+----------------------------------
+
+The landed channel, with every locked row met on the extracted core, was
+read again from its netlists, benches, layout scripts and the logs of a
+clean-clone CI run at 600cdc6, with review runs on scratch copies. Its
+findings keep the numbers M1 to M10 of that review. The rows below say what
+covers each one now, or that it is open and which work will cover it. Rows
+N1 to N3 are further points of the same reading, repaired in this pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result
+   * - M1
+     - The comparator's noise is estimated with both inputs on vcm, so
+       vcm's noise cancels, while in the channel the other input is the
+       top plate sampled at tick 0 (34.9 uV and 4095 e instead of 31.6 uV
+       and 3995 e at fast_hot). vrefp, vrefn and vpre are counted
+       noiseless.
+     - high
+     - Open. The redesign of the comparator's input counts each pin's noise
+       at the source impedance that the datasheet states, with each pin's
+       share printed.
+     - enc at every corner, when that redesign lands. Until then the enc
+       row is met without these pins (README).
+   * - M2
+     - The sampled charge leaves out the top plate's parasitic, about 10 %
+       on the top switch's share.
+     - medium
+     - Open, with M1.
+     - enc at every corner.
+   * - M3
+     - Every code reads 12 to 28 LSB high, because the pair's kickback is
+       cancelled on one input only.
+     - high
+     - Open. The comparator's input is redesigned so that kickback and
+       vcm's noise are common to both inputs.
+     - adc_code_errors (signoff/pending), counted by the linearity bench's
+       converter run at every corner: 6 wrong codes at every corner.
+   * - M4
+     - The converter's error jumps near the carries, and nothing measures
+       the code widths there, since dnl leaves the converter out.
+     - medium
+     - Open. Transition levels at every major carry, fed to the model.
+     - dnl_converter_error (signoff/pending).
+   * - M5
+     - The decision takes 3.4 ns at 0.25 LSB at slow_cold, and the SAR
+       loop keeps 0.37 ns (0.15 to 0.2 ns with routed delays), while the
+       flow times cmp at 7.8 ns.
+     - medium
+     - Open, with the redesign of M3: decision time against residue to
+       1/16 LSB and the flow's cmp delay from it.
+     - flow_setup and the comparator bench, when that redesign lands.
+   * - M6
+     - The pedestal falls by 1.38 codes a degree, so a channel trimmed at
+       27 C clips near 50 C.
+     - high
+     - Open. The start level is to track the input device's reset level.
+     - A pedestal_drift row of the project's own, when that design lands.
+       make drift records the present drift (doc/runs_outside_ci.rst).
+   * - M7
+     - CI takes 281 to 291 CPU-minutes, about 150 minutes on two cores
+       against CI's 120.
+     - high
+     - Open after a fourth attempt: the adc bench's inputs joined the
+       transistor converter run of the linearity bench, and the model ramp
+       simulates only where the code changes. Skipping the conversion of the
+       sample after rst_n is measured and not taken yet.
+     - ci_time (signoff/pending): the clean-clone run at 2c14b28 on two
+       cores took 151 minutes and 283 CPU-minutes (doc/run_time.rst, CI on
+       two cores).
+   * - M8
+     - Decks that start from an operating point pass on ngspice's silent
+       fallback to a transient operating point.
+     - medium
+     - ``optran 1 1 1 0 1u 0`` in [spice] init of signoff/puma.toml and
+       signoff/puma_csa.toml, so that such a run voids.
+     - Every deck and command bench of both configurations. In the two-core run at 2c14b28 no operating point failed and every figure
+       was that of the run at 1000bfa, but inl, within 0.002 LSB.
+   * - M9
+     - The model's untrimmed 0 pC code is 53 where the transistors give
+       85, and a model bench in a folder with a capital letter waits 17
+       minutes on its lock instead of failing.
+     - medium
+     - The hang is repaired: the model benches link each co-simulation
+       image into their run folder under a lower-case name, refuse any
+       path that lowercasing would change, treat an image that did not
+       load as a failed run, and stop every ngspice and vvp run at a time
+       limit (4 minutes for block runs and model runs, 15 for the
+       transistor converter and channel). The model's reset charge and
+       temperature term are open.
+     - tests/test_model_bench_runs.py; agree at typical from a clone in a
+       folder with a capital letter gave code_delta_lsb 0. A model_pedestal
+       row of the project's own, when the model's reset charge lands.
+   * - M10
+     - Cinj and CF are drawn in two blocks with different units, supplies
+       are labelled mid-cell, the input device's gate is contacted at one
+       end only, and three analog blocks are undrawn.
+     - medium
+     - Open. One common-centroid array for CF and Cinj, edge straps, a
+       resistance extraction of the core and the rest of the channel drawn.
+     - A later layout pass.
+   * - N1
+     - inject's codes were shown converged at 892d6bd, before the
+       comparator, input device, load and trim changed, and its fast_hot
+       figure is one code from the limit.
+     - medium
+     - Run again on the present design at tighter settings. At typical the
+       codes are converged. At fast_hot both codes come out one lower than
+       converged (96 and 507 against 97 and 508), from reltol, so the
+       figure is the same -2.62 LSB with the same one-code margin.
+     - doc/run_time.rst, Convergence of inject on the present design (runs
+       at 600cdc6).
+   * - N2
+     - make noise-table had not been run on this design, so no figure
+       showed the drawn core's devices.
+     - low
+     - make noise-table lists every transistor and resistor of the core
+       and the injector (tools/noise_table.py fails on any device left
+       out).
+     - README, Noise by device: the run at 501c233 on the schematic.
+   * - N3
+     - make demo printed nothing for 7 of its 7.5 minutes, and a wrong
+       PDK_ROOT failed inside Magic.
+     - low
+     - The demo prints each code as the channel converts, and make kit
+       checks the kit's paths under PDK_ROOT before any build step.
+     - tests/test_kit_check.py; make demo (README, Getting started).

@@ -421,5 +421,13 @@ Where it stands
   rows that CI runs on transistors need inject 34 times (two conversions
   and two amplifications each), the transistor converter 8 times (ten
   conversions each) and the transistor channel 8 times, which took about
-  200 core-minutes in the run at 42db4bd before any other bench. The last
-  run's figures are in signoff/pending (ci_time).
+  200 core-minutes in the run at 42db4bd before any other bench. The
+  target is now 100 minutes on two cores and 180 CPU-minutes. The
+  clean-clone run at 2c14b28 on two cores took 151 minutes and 283
+  CPU-minutes, with every deck 10 to 15 % slower than in the run at
+  1000bfa, so this attempt's saving of about 25 CPU-minutes does not show
+  against that run. Skipping the conversion of the sample after rst_n
+  gave the committed codes in inject and channel at typical and in inject
+  at fast_hot on a scratch copy (doc/run_time.rst) and is the next lever,
+  with the power bench's window moved to a converting cycle. The figures
+  stand in signoff/pending (ci_time).

@@ -537,6 +537,45 @@ ns), and gave the converter tables of the CI run at 95e1820 (21.5, 21.0,
 fast_hot) and inl of 0.6480 and 1.1321 LSB in ``signoff sim
 signoff/puma.toml linearity --samples 0 --corner typical,fast_hot``.
 
+Profile of the present channel
+------------------------------
+
+A copy of inject's run folder at typical (commit 600cdc6, the deck cut to
+400 ns) ran under ``perf record`` with signoff's own start-up file, which
+sets one thread. Of its 114 s of analysis, 43 % went to the PSP devices'
+evaluation (psp103.osdi) and 10 % to the maths library that it calls, 43 %
+to ngspice itself, most of it in the sparse matrix factorisation, and 1.3 %
+to the kit's resistors (r3_cmc.osdi). Icarus and the XSPICE bridges took
+under 0.1 %. The channel holds 492 PSP transistors, 344 of them in the DAC
+(switches, their drivers and the break-before-make delays of every bit), 64
+in the injector, which is simulated as Magic extracts it, 34 in the merged
+CSA core, 32 in the comparator and 18 in the sampling gate.
+
+The raw time points of the first 130 ns show where the steps go in a tick
+of the conversion: about 50 points between 0.5 and 1 ns after the rising
+edge, where the trial bit's switches change, about 60 between 5 and 6 ns,
+where the comparator regenerates after the strobe, and 200 to 270 in the
+whole tick. These follow the truncation error check with the trtol of 1
+that ngspice imposes with XSPICE devices.
+
+The operating point took 11.3 s of analysis in every converting run,
+because dynamic and then true gmin stepping fail before source stepping
+finds it. With gmin stepping skipped (``optran 1 0 1 0 1u 0`` in the deck)
+it took 1.9 s and gave the same reset level to ten digits, and inject at
+typical gave its committed codes. The agree bench's channel at typical,
+though, then stopped on 'Timestep too small' at 653 ns, in tick 2 of cycle
+2, so the decks keep ngspice's order (doc/failures.rst, CI time).
+
+The model ramp of the dnl and linearity benches steps the charge by 1/32
+LSB, about 28,800 cycles of the model in Icarus, which took 13 of a dnl
+run's 43 CPU-seconds at slow_cold. Its first pass now takes every eighth
+point, and a second pass only the points between two coarse points whose
+codes differ. The model has no noise and no memory between cycles, and a
+SAR's code never falls as its input rises, so the skipped points carry the
+code of both their neighbours. The dnl run took 29 CPU-seconds, and the 30
+mismatch samples at slow_cold gave the same figures as before (lowest DNL
+-0.3127 LSB in sample 9).
+
 Convergence of inject on the present design
 -------------------------------------------
 
@@ -652,3 +691,57 @@ meets the limit of 3 LSB with the same margin of one code as CI's. The
 printed pedestal code at fast_hot is 96 against a converged 97. The
 mismatch samples, slow_cold and slow_hot were not run at tighter settings,
 and neither was any change of trtol.
+
+A conversion only for a valid sample
+------------------------------------
+
+After rst_n the logic converts in ticks 1 to 10 of cycle 0 whatever the
+sampling gate held at the operating point, and no bench reads that code. On
+a scratch copy of commit 2c14b28 the strobe window and the trial bits were
+gated with the logic's sample_good flag, so that the SAR only runs on a
+sample that will be put out as valid. inject at typical and fast_hot and
+channel at typical gave every code of the committed logic (85 and 497, 96
+and 507, and 85, 858, 33, 444, 1023 and 33) and the same figures, but for
+channel's memory_lsb, which moved from 0.0366 to 0.0365 LSB, while inject
+took 166 s of analysis at typical, against 183 to 209 s for the committed
+logic in runs on the same machine under other loads. The change is not taken
+yet: the power bench measures cycle 0, so it would have to simulate one
+cycle more, and the logic bench, its tick table, the gate-level bench and
+the flow have to follow the new strobe window. Its saving is the share of
+cycle 0's conversion in every converting run, about a fifth of inject and a
+tenth of channel and the converter runs.
+
+CI on two cores
+---------------
+
+A CI machine may have two cores, where .ci/run must end within CI's 120
+minutes. The whole of .ci/run ran once on a fresh clone of commit 2c14b28,
+with the shared lock beside it and an empty HOME, pinned to two of this
+machine's 8 cores (``taskset -c 0,1 bash .ci/run``, timed by GNU time),
+while the other cores carried at most two further simulations in its
+first 35 minutes and were idle after. It ended with exit 0 after 151 minutes
+(2:30:57) and took 283 CPU-minutes (16884 s user, 122 s system). signoff's
+two configurations took 150 minutes of it, the spec check of
+signoff/puma.toml alone 133 minutes and its faults 16 minutes.
+tools/cpu_time.py counted 280 minutes of analysis:
+
+=========  =====  ===============  ==============
+Bench      Runs   Longest run (s)  Total (min)
+=========  =====  ===============  ==============
+inject     34     350              124.0
+agree      4      787              45.8
+dnl        60     41               31.6
+channel    4      464              28.7
+linearity  4      430              26.4
+enc        4      105              6.6
+power      1      379              6.3
+stability  8      43               4.5
+settle     4      56               3.2
+flow       1      119              2.0
+sample     8      9                1.0
+logic      2      4                0.1
+=========  =====  ===============  ==============
+
+This misses the 100 minutes on two cores and the 180 CPU-minutes that CI
+must keep, and would not end within CI's 120 minutes on a two-core
+machine (signoff/pending, ci_time).

@@ -278,7 +278,11 @@ beside the macro (below) with ``ref_package=2``, and keeps the 10 ohm lines
 by default. signoff only takes a parameter through ``--at`` when the deck
 uses it in braces, and ``.if`` can't, so ``make package`` writes a copy of
 bench/adc.sp for each setup (buffer, package and testchip), and a copy of
-signoff/puma.toml for each. Every copy also saves vrefp, vrefn and vcm at
+bench/adc.toml for each. bench/adc.toml adds the adc bench to
+signoff/puma.toml, which no longer runs it in CI because the linearity
+bench converts its six inputs in its own converter run. The runs below were
+made when the adc bench, with a 16 pF load on its input, was still part of
+signoff/puma.toml. Every copy also saves vrefp, vrefn and vcm at
 the die, the DAC's vrp and vrn behind its resistors, the top plate, the
 strobe and the gate of the top-plate switch. They write them to refs.dat
 beside adc.dat before ``linearize``, so that ringing between the 0.1 ns

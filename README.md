@@ -38,8 +38,9 @@ every bench simulates them extracted.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` on a fresh clone of
-commit 1000bfa on 2026-12-23 (the spec/values.csv and command logs of
+Every figure below comes from one run: `taskset -c 0,1 bash .ci/run` on a
+fresh clone of commit 2c14b28 on 2026-12-23, on two cores, with an empty
+HOME and the shared lock beside it (the spec/values.csv and command logs of
 build/signoff/puma and build/signoff/puma_csa). The CSA core and the
 injector are simulated from their extracted layouts (Magic, capacitance
 only, the core's fingers merged as in doc/run_time.rst), the other blocks as
@@ -58,7 +59,7 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 | inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -2.62 LSB (fast_hot) | transistors | met |
 | inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -1.62 LSB (every sample) | transistors | met |
 | dnl | lowest DNL over 0 to 4 pC, 30 mismatch samples | above -0.9 LSB | slow_cold | -0.313 LSB (sample 9) | model, DAC weights from transistor benches | met |
-| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 1.13 LSB (fast_hot); 0.65, 0.26, 0.50 at typical, slow_cold, slow_hot | model with the transistor converter's error | met |
+| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 1.13 LSB (fast_hot); 0.65, 0.26, 0.51 at typical, slow_cold, slow_hot | model with the transistor converter's error | met |
 | model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | -1 LSB (fast_hot); 0 at the other three | model and transistors | met |
 | power | channel power while converting | at most 2.5 mW | typical | 2.30 mW | transistors, logic as kit cells | met |
 | power_stretch | the same | at most 1.2 mW | typical | 2.30 mW | the same | missed (stretch) |
@@ -74,13 +75,16 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 | flow_hold | worst hold slack, slow and fast, 5 % derate | at least 0 ns | once | 0.023 ns (fast, a glitch check) | stock OpenROAD flow | met |
 | channel_order (own) | codes out of order, or 6 pC not at 1023 | 0 | all four | 0 | transistors | met |
 | channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.202 LSB (fast_hot) | transistors | met |
-| adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 at every corner | transistors | open |
+| adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 at every corner | transistors, the linearity bench's converter run | open |
 
 signoff/puma.toml ended SIGNOFF OPEN, with adc_code_errors as its only
 failed row, which signoff/pending lists, and its three planted faults
 caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short by
 dnl at -1 LSB in all 30 samples, logic_park_late by logic_bench
-with 8708 failed checks). signoff/puma_csa.toml ended
+with 8708 failed checks). Every figure in the table is that of the run at
+1000bfa to the digits given, but inl at slow_hot (0.506 against 0.505 LSB),
+and inl moved by at most 0.002 LSB at any corner with the converter table's
+new inputs. signoff/puma_csa.toml ended
 SIGNOFF PASS (zero DRC errors, LVS match on the merged netlist, its
 stability row met at every corner, the layout fault caught).
 
@@ -89,9 +93,11 @@ gave 33 and 33 at 0 pC at typical and 32 and 33 at the other corners, and
 at 4 pC 858 and 858 (typical), 782 and 783 (slow_cold), 781 and 781
 (slow_hot) and 948 and 948 (fast_hot). At 2 pC they gave 444 and 444, 407
 and 407, 406 and 406, and 488 and 489. The model takes the converter's
-code-dependent error from a transistor converter at five code centres,
-which reads 13 to 28 LSB high and bows by 0.5 to 2 LSB between the middle
-and the ends of the range. That bow sets the inl figure: 1.13 LSB at
+code-dependent error from a transistor converter at five codes (the centres
+of codes 32 and 992, and a quarter of an LSB either side of the carries 256,
+512 and 768, which are also the inputs of adc_code_errors). It reads 13 to
+28 LSB high and bows by 0.5 to 2 LSB between the middle and the ends of the
+range. That bow sets the inl figure: 1.13 LSB at
 fast_hot, where the converter reads 26.5 LSB high at code 512 and 28.5 at
 code 992. An earlier table with one conversion a code put it at 1.52 LSB
 (doc/failures.rst, INL with the converter's error).
@@ -210,17 +216,21 @@ so that the pedestal landed on code 33.
 
 ### Run time
 
-The run took 47.2 minutes on 8 cores and 291 CPU-minutes in all.
+The run took 151 minutes on two cores (2:30:57) and 283 CPU-minutes in all.
 ngspice's analysis time and the command benches' CPU time
-(tools/cpu_time.py) came to 290 minutes: inject's 34 runs 111, agree 46,
-dnl's 60 runs (30 of them the planted DAC fault) 38, channel 35, linearity
-23, adc 14, and the rest under 7 each. The run at 95e1820, with the
-planted DAC fault still on the inl row, took 53.4 minutes and 335
-CPU-minutes on the same machine, and the run at 42db4bd 47.0 minutes and
-284 core-minutes of analysis. All miss the 25 minutes on 8 cores and the
-200 core-minutes aimed at (ci_time in signoff/pending, doc/failures.rst,
-CI time). With the planted DAC fault on the dnl row the faults check took
-632 s instead of 694 s.
+(tools/cpu_time.py) came to 280 minutes: inject's 34 runs 124, agree 46,
+dnl's 60 runs (30 of them the planted DAC fault) 32, channel 29, linearity
+26, and the rest under 7 each. The adc bench no longer runs in CI, since
+the linearity bench's converter run converts its inputs. The same decks ran
+10 to 15 % slower than in the run at 1000bfa (inject 124 against 111
+minutes), which took 47.2 minutes on 8 cores and 291 CPU-minutes, so the
+changes of this pass (the adc bench and about a third of each dnl run) are
+masked by the machine's speed. The run misses the 100 minutes on two cores
+and the 180 CPU-minutes asked of CI (ci_time in signoff/pending,
+doc/failures.rst, CI time), and on a two-core CI machine it would not end
+within CI's 120 minutes. doc/run_time.rst shows where the time goes, and
+measures one more saving that is not taken yet: no conversion of the
+meaningless sample after rst_n, about a fifth of inject.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.

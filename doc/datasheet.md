@@ -159,7 +159,7 @@ channel.
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`bash .ci/run` on a fresh clone of commit 1000bfa, see Runs).
+in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2c14b28, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -177,7 +177,7 @@ in the CI run (`bash .ci/run` on a fresh clone of commit 1000bfa, see Runs).
 | inject | within 3 LSB | -1.62 | -0.62 | -1.62 | -2.62 | extracted | met |
 | inject_mismatch | within 3 LSB, 30 samples | -1.62 in every sample | | | | extracted | met |
 | dnl | above -0.9 LSB, 30 samples | | -0.313 (sample 9) | | | model | met |
-| inl | within 1.5 LSB | 0.648 | 0.256 | 0.505 | 1.132 | model with the transistor converter's error | met |
+| inl | within 1.5 LSB | 0.647 | 0.256 | 0.506 | 1.130 | model with the transistor converter's error | met |
 | power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | met |
 | power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | missed (stretch) |
 | model_agreement | within 2 LSB | 0 | 0 | 0 | -1 | model against extracted | met |
@@ -191,7 +191,7 @@ in the CI run (`bash .ci/run` on a fresh clone of commit 1000bfa, see Runs).
 | flow_routing | 0 violations | 0 | | | | flow | met |
 | flow_setup | slack at least 0 ns | 0.016 (slow) | | | | flow | met |
 | flow_hold | slack at least 0 ns | 0.023 (fast) | | | | flow | met |
-| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic | open |
+| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic, the linearity bench's converter run | open |
 | channel_order (own) | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | channel_memory (own) | at most 0.5 LSB | 0.037 | 0.035 | 0.082 | 0.202 | extracted | met |
 
@@ -271,7 +271,7 @@ of the next clk edge.
 The linearity bench ramps the charge in steps of 1/32 LSB through the model
 and finds the first charge of every code. At typical 0 pC converts to code
 32 after the model's own trim and 4 pC to code 857. INL against the best
-straight line is at most 0.65, 0.26, 0.50 and 1.13 LSB at typical,
+straight line is at most 0.65, 0.26, 0.51 and 1.13 LSB at typical,
 slow_cold, slow_hot and fast_hot (CI run). The model's CSA follows its
 open-loop curve from a dc sweep at each corner, and over 0 to 4 pC the
 output stays inside the range where the folded cascode keeps its gain, so
@@ -365,10 +365,11 @@ transistors. Settling is not modelled, since the settle row holds it under
 0.1 LSB. The comparator's input noise is a parameter, which the model
 benches set to 0, so their figures are static. The converter's error is the
 code-dependent part of a transistor converter (sampling gate, DAC,
-comparator and logic) at the centres of codes 32, 256, 512, 768 and 992,
-less the comparator's own offset, interpolated between them. Two
-conversions a code, a quarter of an LSB inside either edge, give it to the
-nearest half LSB. The dnl bench leaves it out (signoff/pending).
+comparator and logic) at five codes, less the comparator's own offset,
+interpolated between them. Two conversions a code give it to the nearest
+half LSB: a quarter of an LSB inside either edge of codes 32 and 992, and a
+quarter of an LSB either side of the carries 256, 512 and 768, which are the
+inputs of the adc_code_errors row. The dnl bench leaves it out (signoff/pending).
 
 ## Crossings
 
@@ -403,7 +404,7 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, 2026-12-23 | 1000bfa | build/signoff/puma, build/signoff/puma_csa |
+| CI | `taskset -c 0,1 bash .ci/run` on a fresh clone, on two cores, 2026-12-23 | 2c14b28 | build/signoff/puma, build/signoff/puma_csa |
 | routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
 | gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
 | outside CI | `make crossings`, `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
