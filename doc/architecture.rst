@@ -176,11 +176,14 @@ Noise budget
 
 The enc bench estimates the channel's noise from .noise runs at the reset and
 amplification operating points and at the comparator's integration operating
-point (ngspice has no periodic noise analysis). The comparator acts at the
-decisions, so its input noise is referred to the sampled voltage through the
-top plate's attenuation (0.85 to 0.87) and to the input through CF. The
-shares at the two worst corners on the schematic, from enc runs made while
-the load was chosen (doc/failures.rst, attempt 4):
+point (ngspice has no periodic noise analysis). Both phases pass a first-order
+high-pass at 1/(2 pi 150 ns), which stands for the noise that the reset level
+and the sample 150 ns later share, and the part of the reset switch's slow
+noise that it removes is added back as CF^2 kT R / 150 ns. The comparator acts
+at the decisions, so its input noise is referred to the sampled voltage
+through the top plate's attenuation (0.85 to 0.87) and to the input through
+CF. The shares at the two worst corners on the schematic, from enc runs made
+while the load was chosen (doc/failures.rst, attempt 4):
 
 ====================================  =========  =========
 Share (e rms)                         slow_hot   fast_hot

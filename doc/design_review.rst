@@ -464,3 +464,10 @@ N1 to N3 are further points of the same reading, repaired in this pass.
      - The demo prints each code as the channel converts, and make kit
        checks the kit's paths under PDK_ROOT before any build step.
      - tests/test_kit_check.py; make demo (README, Getting started).
+   * - N4
+     - The documents did not say how ENC is weighted, or that Vbase moves
+       for a long time after power-up.
+     - low
+     - The Noise budget states the weighting, and the trim step waits for
+       Vbase to settle.
+     - doc/architecture.rst; doc/tester_procedure.rst, step 1.

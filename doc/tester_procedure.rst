@@ -21,7 +21,9 @@ The tester proceeds as follows, with test at 0 (or in test mode with vtest at
 0 V) and no charge on the pad.
 
 1. Measure the pad voltage while the channel is in reset (rst_n low). This is
-   the CSA's reset level Vbase, about 0.41 V at typical.
+   the CSA's reset level Vbase, about 0.41 V at typical. After power-up the
+   CSA's bias filters settle slowly, so read Vbase only once it has stopped
+   moving.
 2. Set the first guess, vpre = (Vbase - 0.2671875 V) * CF / Cinj, with
    CF / Cinj = 9 / 4. At typical this gives 0.318 V.
 3. Release rst_n and read the first code. It belongs to cycle 0 and comes

@@ -23,7 +23,7 @@ temperature moves by more than 5 degrees (see Pedestal trim and drift).
 | Gain error | -0.30 % at typical, -9.6 % to +10.6 % over the corners (MIM spread) | CI |
 | Conversion rate | one code every 308 ns (32 clk periods of 9.625 ns) | |
 | Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
-| ENC | 3209 to 3995 e rms over the corners (.noise estimate) | CI |
+| ENC | 3209 to 3995 e rms over the corners (.noise estimate, weighted as in doc/architecture.rst, Noise budget) | CI |
 | Power | 2.30 mW at typical while converting | CI |
 | Linearity | DNL above -0.32 LSB in 30 mismatch samples, INL within 1.13 LSB (model) | CI |
 | Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
@@ -321,12 +321,14 @@ A production tester drives clk, rst_n, sync, test, vpre and vtest, reads the
 code while valid is high, and can measure the pad voltage
 (doc/tester_procedure.rst).
 
-1. Pedestal trim. Measure the pad in reset (Vbase), set vpre to
-   (Vbase - 0.2672 V) CF / Cinj with CF / Cinj = 9 / 4, convert a 0 pC cycle
-   and correct vpre by (code - 32) LSB CF / Cinj, 1.21 mV a code. The next
-   0 pC code must lie within 2 codes of 32. A clipped code is corrected the
-   same way and converted again, and a channel still more than 2 codes off
-   after three corrections fails. vpre may only change in ticks 0 to 15.
+1. Pedestal trim. After power-up the CSA's bias filters settle slowly, so read
+   Vbase only once it has stopped moving. Measure the pad in reset (Vbase),
+   set vpre to (Vbase - 0.2672 V) CF / Cinj with CF / Cinj = 9 / 4, convert a
+   0 pC cycle and correct vpre by (code - 32) LSB CF / Cinj, 1.21 mV a code.
+   The next 0 pC code must lie within 2 codes of 32. A clipped code is
+   corrected the same way and converted again, and a channel still more than 2
+   codes off after three corrections fails. vpre may only change in ticks 0 to
+   15.
 2. Re-trim whenever the temperature has moved by more than 5 degrees.
 3. Gain. In test mode, convert four cycles each at vtest = 0.5 V and 1.0 V
    and take the slope of the mean codes against the ideal Cinj / (CF LSB).
