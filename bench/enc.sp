@@ -18,9 +18,30 @@ xcmpt vcm cmpt_inn strobe_t cmpt_q vdda vddd 0 puma_comparator
 * its input pair at the integration operating point, drains held at the window's
 * middle level; the differential drain current, 1 V per mA, passes a noiseless
 * first-order low-pass with the window's noise bandwidth of 1 / (2 T)
-xcmpn vcm cmpn_inn cmpn_x1 cmpn_x2 cmpn_tail cmpn_clk 0 puma_comparator_input
+* The pair sees the pins as at the decisions: vcm behind its own 10 ohm on the first
+* input, and on the second the open top plate of a DAC at the pedestal code (bit 5 on
+* vrefp, the others on vrefn), whose references are behind 10 ohm each.
+xcmpn cmpn_inp top_d cmpn_x1 cmpn_x2 cmpn_tail cmpn_clk 0 puma_comparator_input
 vcmpn_clk cmpn_clk 0 {vddd}
-vcmpn_in cmpn_inn vcm dc 0 ac 0
+vcmpn_in cmpn_inp vcm_d dc 0 ac 0
+vvcm_d vcm_d_s 0 0.55
+rvcm_d vcm_d_s vcm_d 10
+vvrefp_d vrefp_d_s 0 0.80
+rvrefp_d vrefp_d_s vrefp_d 10
+vvrefn_d vrefn_d_s 0 0.25
+rvrefn_d vrefn_d_s vrefn_d 10
+xdac_d bus_d top_d vrefp_d vrefn_d vcm_d low low low low low low low high low low low low low vddd 0 puma_dac
+
+* The top plate and the bus float from the sample at tick 0 to the last decision at
+* tick 10, 101 ns later, so for the noise run they are held through noiseless
+* resistors that give that time constant: slower noise, such as the gate current of
+* the devices on them, has no time to build up in a cycle. An inductor holds each at
+* DC, because with the resistor alone the operating point failed at typical.
+vvcm_hold vcm_hold 0 0.55
+rtop_d top_d vcm_hold 10k noisy=0
+rbus_d bus_d vcm_hold 10k noisy=0
+ltop_d top_d vcm_hold 1
+lbus_d bus_d vcm_hold 1
 vcmpn_hold cmpn_hold 0 {vdd - 0.25}
 vcmpn_x1 cmpn_hold cmpn_x1 0
 vcmpn_x2 cmpn_hold cmpn_x2 0
@@ -48,8 +69,10 @@ lhold outs in 1e6
 .param cfq = {2 * (cap_carea * 54.72 * 54.72 + 40e-18 * 4 * 54.72)}
 .param cinjq = {cap_carea * 51.58 * 51.58 + 40e-18 * 4 * 51.58}
 .param cgndq = 40.4p
-* CF in pF as a node voltage, for the control script
+* CF and the DAC unit in pF as node voltages, for the control script
 bcfq cfq_pf 0 v = cfq * 1e12
+.param unitq = {cap_carea * 2 * 2 + 40e-18 * 4 * 2}
+bunitq unitq_pf 0 v = unitq * 1e12
 
 * charge frozen on the input node when the reset switch opens
 bfrozen frozen 0 v = (cgndq * v(in) + cinjq * (v(in) - v(xinjector.plate)) + cfq * (v(in) - v(out))) / qe
@@ -111,6 +134,8 @@ set vbase = "$&vbase_v"
 set vdddv = "$&vddd_v"
 let cf_pf = v(cfq_pf)[0]
 set cfpf = "$&cf_pf"
+let unit_pf = v(unitq_pf)[0]
+set unitpf = "$&unit_pf"
 
 * the switch path's resistance from the feedback admittance at 100 kHz, where the
 * DC hold is open and CF is only a small part of it
@@ -143,6 +168,15 @@ set device_names = ( dac_top_switch sample_gate )
 set resistors = ( )
 set resistor_names = ( )
 set reset_shares = ( )
+
+* pins, each behind the source resistance that the datasheet states
+set pins = ( rvcm rvrefp rvrefn rvpre rvtest )
+set pin_names = ( vcm vrefp vrefn vpre vtest )
+set reset_pins = ( )
+foreach pin $pins
+  let sq = onoise_total_{$pin}^2
+  set reset_pins = ( $reset_pins "$&sq" )
+end
 foreach device $devices
   let sq = 0
   foreach c idid igig flicker
@@ -180,6 +214,12 @@ noise v(sampled_w) ipad dec 20 1e3 1e10 1
 let total = onoise_total
 set amp_e = "$&total"
 
+set amp_pins = ( )
+foreach pin $pins
+  let sq = onoise_total_{$pin}^2
+  set amp_pins = ( $amp_pins "$&sq" )
+end
+
 * main devices and resistors
 set amp_shares = ( )
 foreach device $devices
@@ -207,22 +247,44 @@ foreach resistor $resistors
   set amp_shares = ( $amp_shares "$&sq" )
 end
 
-* comparator noise
+* noise at the decisions: the comparator's pair and the DAC's switches, and the pins
+* vcm, vrefp and vrefn, each printed in uV at the comparator's input
+let top_f = 1025 * $unitpf * 1e-12 / $atten
+alter rtop_d = 101n / top_f
+alter rbus_d = 101n / top_f
 noise v(cmpn_win) vcmpn_in dec 20 1e3 1e10 1
-let total = onoise_total
-set comparator_v = "$&total"
+let to_uv = 1e6 / $gainwindow
+let decision_uv = onoise_total * to_uv
+let decision_vcm_uv = onoise_total_rvcm_d * to_uv
+let decision_vrefp_uv = onoise_total_rvrefp_d * to_uv
+let decision_vrefn_uv = onoise_total_rvrefn_d * to_uv
+let pins_uv = sqrt(decision_vcm_uv^2 + decision_vrefp_uv^2 + decision_vrefn_uv^2)
+let comparator_uv = sqrt(decision_uv^2 - pins_uv^2)
 let comparator_window_ns = $windowns
-let comparator_uv = $comparator_v / $gainwindow * 1e6
 let comparator_attenuation = $atten
-let comparator_e = comparator_uv * 1e-6 / comparator_attenuation * $cfpf * 1e-12 / 1.602177e-19
-print comparator_window_ns comparator_uv comparator_attenuation comparator_e
+let uv_to_e = 1e-6 / comparator_attenuation * $cfpf * 1e-12 / 1.602177e-19
+let comparator_e = comparator_uv * uv_to_e
+let decision_pins_e = pins_uv * uv_to_e
+print comparator_window_ns comparator_attenuation decision_uv comparator_uv comparator_e
+print decision_vcm_uv decision_vrefp_uv decision_vrefn_uv decision_pins_e
+set decision_pins = ( "$&decision_vcm_uv" "$&decision_vrefp_uv" "$&decision_vrefn_uv" 0 0 )
+set uvtoe = "$&uv_to_e"
 
 * total
 let enc_reset_e = $reset_e
 let enc_amp_e = $amp_e
 let enc_switch_slow_e = $cfpf * 1e-12 / 1.602177e-19 * sqrt(boltz * ($temp + 273.15) * $rsw / 150n)
-let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2 + comparator_e^2)
+let enc_e = sqrt(enc_reset_e^2 + enc_switch_slow_e^2 + enc_amp_e^2 + comparator_e^2 + decision_pins_e^2)
 print enc_e enc_reset_e enc_switch_slow_e enc_amp_e
+
+* each pin over both phases and the decisions
+set k = 1
+foreach name $pin_names
+  let enc_{$name}_e = sqrt($reset_pins[$k] + $amp_pins[$k] + ($decision_pins[$k] * $uvtoe)^2)
+  print enc_{$name}_e
+  let next = $k + 1
+  set k = "$&next"
+end
 
 * main devices and resistors over both phases
 set k = 1

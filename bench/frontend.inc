@@ -11,8 +11,10 @@ vvrefn vrefn_s 0 0.25
 rvrefn vrefn_s vrefn 10
 vvcm vcm_s 0 0.55
 rvcm vcm_s vcm 10
-vvpre vpre 0 0.4
-vvtest vtest 0 0
+vvpre vpre_s 0 0.4
+rvpre vpre_s vpre 10
+vvtest vtest_s 0 0
+rvtest vtest_s vtest 10
 
 * controls through the logic's output resistance
 rrst rst_s rst 100

@@ -111,8 +111,9 @@ def test_enc_figures_and_table(tmp_path, capsys):
         (folder / "run.log").write_text("enc_e = 1\n" + enc_log(values))
     assert plot_enc.main(str(tmp_path), str(tmp_path / "enc.png")) == 0
     out = capsys.readouterr().out
-    assert "| total | 1006 | 1106 | 1206 | 1306 |" in out
-    assert "| comparator | 1005 (20.0 uV) | 1105 (21.0 uV)" in out
+    assert "| total | 1007 | 1107 | 1207 | 1307 |" in out
+    assert "| comparator and DAC switches at the decisions | 1005 (20.0 uV) | 1105 (21.0 uV)" in out
+    assert "| vcm, vrefp and vrefn at the decisions | 1006 | 1106 | 1206 | 1306 |" in out
 
 
 def test_enc_refuses_an_unfinished_corner(tmp_path):

@@ -47,7 +47,12 @@ BENCH_ROWS = [
     ("DAC top switch", "enc_dac_top_switch_e"),
     ("sampling gate", "enc_sample_gate_e"),
     ("reset switch's slow noise", "enc_switch_slow_e"),
-    ("comparator", "comparator_e"),
+    ("comparator and DAC switches at the decisions", "comparator_e"),
+    ("vcm pin", "enc_vcm_e"),
+    ("vrefp pin", "enc_vrefp_e"),
+    ("vrefn pin", "enc_vrefn_e"),
+    ("vpre pin", "enc_vpre_e"),
+    ("vtest pin", "enc_vtest_e"),
 ]
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")

@@ -21,7 +21,8 @@ SHARES = (
     ("enc_dac_top_switch_e", "of which the DAC top switch"),
     ("enc_sample_gate_e", "of which the sampling gate"),
     ("enc_switch_slow_e", "reset switch's slow noise"),
-    ("comparator_e", "comparator"),
+    ("comparator_e", "comparator and DAC switches at the decisions"),
+    ("decision_pins_e", "vcm, vrefp and vrefn at the decisions"),
     ("enc_e", "total"),
 )
 
