@@ -187,15 +187,30 @@ def channel_figures(waveforms, charges_pc, trim=0):
 
 
 def inject_figures(waveforms, vtest_levels, cinj_over_cf, trim=0):
+    """The cycles after the trim, taken two by two, each pair a zero and an injecting one.
+
+    Pairs are taken at different start levels, so error_lsb is the error of the
+    pair farthest from the ideal, and each pair's error is printed too.
+    """
     codes, _, figures = sampled_codes(waveforms, len(vtest_levels), "test levels")
     measured = after_trim(vtest_levels, trim, "test levels")
-    zero, figures["pedestal_code"] = pedestal(codes, vtest_levels, measured, "test level")
-    half = max(measured, key=lambda k: vtest_levels[k])
-    if vtest_levels[half] <= 0:
-        raise MeasureError("no test level above zero after the trim")
-    ideal = cinj_over_cf * vtest_levels[half] / LSB
-    figures["ideal_lsb"] = ideal
-    figures["error_lsb"] = codes[half] - codes[zero] - ideal
+    _, figures["pedestal_code"] = pedestal(codes, vtest_levels, measured, "test level")
+    if len(measured) % 2:
+        raise MeasureError(f"{len(measured)} test levels after the trim, not pairs")
+    pairs = []
+    for first, second in zip(measured[::2], measured[1::2]):
+        zero, injected = sorted((first, second), key=lambda k: vtest_levels[k])
+        if vtest_levels[zero] != 0 or vtest_levels[injected] <= 0:
+            raise MeasureError(f"test levels {vtest_levels[first]} and {vtest_levels[second]} are not a zero and an injecting one")
+        pairs.append((zero, injected))
+    errors = []
+    for number, (zero, injected) in enumerate(pairs, start=1):
+        ideal = cinj_over_cf * vtest_levels[injected] / LSB
+        error = codes[injected] - codes[zero] - ideal
+        if len(pairs) > 1:
+            figures[f"error_{number}_lsb"] = error
+        errors.append((abs(error), error, ideal))
+    _, figures["error_lsb"], figures["ideal_lsb"] = max(errors)
     return figures
 
 

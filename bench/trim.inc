@@ -7,7 +7,7 @@
 * v(code9) to v(code0), and converts 0 pC in cycle 0. Its code is read at 440 ns, in
 * tick 11 of cycle 1 after the code is out (425.5 ns) and before the plate steps to vpre
 * in tick 16 (478 ns), and moves vpre by (code - 32) LSB * CF / Cinj, so cycle 1 is the
-* first trimmed one.
+* first trimmed one. A deck may also set start_step_at (see below).
 .control
 
 * first guess from the reset operating point
@@ -49,6 +49,19 @@ if $?code_trim
   alter vvpre dc = vpre_v
   print trim_code vpre_v
   delete all
+
+  * A deck that sets start_step_at moves the start level half an LSB lower at that
+  * time, which must fall in ticks 0 to 15 of a cycle.
+  if $?start_step_at
+    stop when time > $start_step_at
+  end
   resume
+  if $?start_step_at
+    let vpre_lower_v = vpre_v + 0.5 * 0.55 / 1024 * 9 / 4
+    alter vvpre dc = vpre_lower_v
+    print vpre_lower_v
+    delete all
+    resume
+  end
 end
 .endc

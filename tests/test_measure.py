@@ -221,6 +221,36 @@ def test_inject_compares_two_cycles_after_the_trim(tmp_path):
     assert swapped["error_lsb"] == pytest.approx(414 - ideal)
 
 
+def test_inject_takes_the_worse_of_two_start_levels(tmp_path):
+    ideal = 4 / 9 * 0.5 / (0.55 / 1024)
+    levels = [0.0, 0.0, 0.5, 0.0, 0.5]
+    path = tmp_path / "inject.dat"
+    write(path, *record([96, 33, 443, 32, 444], [0.29, 0.267, 0.489, 0.2668, 0.4888]))
+    figures = measure.inject_figures(measure.read_waveforms(path), levels, 4 / 9, trim=1)
+    assert figures["pedestal_code"] == 33
+    assert figures["error_1_lsb"] == pytest.approx(410 - ideal)
+    assert figures["error_2_lsb"] == pytest.approx(412 - ideal)
+    assert figures["error_lsb"] == pytest.approx(410 - ideal)
+    write(path, *record([96, 32, 444, 33, 443], [0.29, 0.2668, 0.4888, 0.267, 0.489]))
+    swapped = measure.inject_figures(measure.read_waveforms(path), levels, 4 / 9, trim=1)
+    assert swapped["error_1_lsb"] == pytest.approx(412 - ideal)
+    assert swapped["error_lsb"] == pytest.approx(410 - ideal)
+    # an error above the ideal is the worse one when it lies farther off
+    write(path, *record([96, 33, 452, 32, 444], [0.29, 0.267, 0.493, 0.2668, 0.4888]))
+    high = measure.inject_figures(measure.read_waveforms(path), levels, 4 / 9, trim=1)
+    assert high["error_lsb"] == pytest.approx(419 - ideal)
+
+
+def test_inject_cycles_must_come_in_pairs(tmp_path):
+    path = tmp_path / "inject.dat"
+    write(path, *record([96, 33, 443, 32], [0.29, 0.267, 0.489, 0.2668]))
+    waveforms = measure.read_waveforms(path)
+    with pytest.raises(measure.MeasureError, match="not pairs"):
+        measure.inject_figures(waveforms, [0.0, 0.0, 0.5, 0.0], 4 / 9, trim=1)
+    with pytest.raises(measure.MeasureError, match="not a zero and an injecting one"):
+        measure.inject_figures(waveforms, [0.0, 0.0, 0.0, 0.5], 4 / 9)
+
+
 def test_trim_that_leaves_no_zero_cycle_fails(tmp_path):
     path = tmp_path / "inject.dat"
     write(path, *record([75, 447], [0.29, 0.489]))

@@ -46,6 +46,16 @@ def test_code_above_32_raises_vpre_after_the_code_is_read():
     assert figure(log, "vpre_after") == pytest.approx((GUESS + 43 * LSB * 9 / 4) * 10e3 / (10e3 + 10), abs=1e-6)
 
 
+def test_start_level_moves_half_an_lsb_lower_at_the_set_time():
+    log = run("trim_start_step.sp")
+    assert not errors(log)
+    trimmed = GUESS + 43 * LSB * 9 / 4
+    assert figure(log, "vpre_v") == pytest.approx(trimmed, abs=1e-6)
+    assert figure(log, "vpre_lower_v") == pytest.approx(trimmed + 0.5 * LSB * 9 / 4, abs=1e-7)
+    assert figure(log, "vpre_trimmed") == pytest.approx(trimmed * 10e3 / (10e3 + 10), abs=1e-6)
+    assert figure(log, "vpre_lower") == pytest.approx((trimmed + 0.5 * LSB * 9 / 4) * 10e3 / (10e3 + 10), abs=1e-7)
+
+
 def test_code_below_32_lowers_vpre_at_low_supply():
     log = run("trim_code_low.sp")
     assert not errors(log)
