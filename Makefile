@@ -14,7 +14,7 @@ CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 RTL := rtl/puma_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all kit build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings drift package routed-delays gate-level plots test deps demo clean
+.PHONY: all kit build model logic-cosim logic-netlist logic-test logic-bench flow layout extracted noise-table crossings inject-crossings drift package routed-delays gate-level plots test deps demo clean
 
 all: build
 
@@ -130,6 +130,13 @@ $(CROSSINGS_TOML): bench/crossings.toml bench/settle.sp signoff/puma.toml
 	sed 's#^deck = "bench/settle.sp"#deck = "$(@D)/settle.sp"#' signoff/puma.toml > $(@D)/puma.toml
 	grep -q '^deck = "$(@D)/settle.sp"' $(@D)/puma.toml
 	sed 's#^include = "signoff/puma.toml"#include = "$(@D)/puma.toml"#' bench/crossings.toml > $@
+
+# inject at the supply, temperature and process crossings that the locked corners leave
+# out (outside CI, about 6 CPU-minutes a corner)
+INJECT_CROSSINGS := typical_low_cold,typical_low_hot,typical_high_cold,typical_high_hot,slow_high_cold,slow_high_hot,fast_low_cold,fast_low_hot,fast_high_cold
+
+inject-crossings: build
+	signoff sim bench/inject_crossings.toml inject --samples 0 --corner $(INJECT_CROSSINGS) -j 4 --out build/outside_inject | grep "^inject\|^row"
 
 # pedestal at the vpre of the typical trim, at other temperatures and corners (outside CI)
 DRIFT_RUNS := typical:temp=27 typical:temp=0 typical:temp=85 slow_cold slow_hot

@@ -3,9 +3,11 @@ comparator: offset, decision time at 0.25 LSB and power
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* inp is vcm through its source impedance
+* inp is vcm through its source impedance, with the decoupling that puma_dac puts on it
 Vcm vcmx 0 0.55
 Rcm vcmx inp 10
+.include spice/puma_dac.spice
+Xvcm inp 0 puma_dac_vcm_decap
 
 * inn is the DAC top plate: 6.5 pF to the array's bottom plates, held through 10 Mohm,
 * so that the comparator's kickback stays on it as it does in the channel

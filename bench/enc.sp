@@ -54,10 +54,13 @@ ccmpn cmpn_win 0 1p
 * with a comparator in reset on it
 vvrefn_a vrefn_a_s 0 0.25 ac 0
 rvrefn_a vrefn_a_s vrefn_a 10
-xdac_a bus_a top_a vrefp vrefn_a vcm low low low low low low low low low low low low low vddd 0 puma_dac
-xcomparator_a vcm top_a low comparator_a_q vdda vddd 0 puma_comparator
-lbus_a bus_a vcm 1e6
-ltop_a top_a vcm 1e6
+* Its other pins sit on noiseless sources, so that its decoupling does not hold the
+* bench's own vcm and vrefp.
+vvrefp_hold vrefp_hold 0 0.80
+xdac_a bus_a top_a vrefp_hold vrefn_a vcm_hold low low low low low low low low low low low low low vddd 0 puma_dac
+xcomparator_a vcm_hold top_a low comparator_a_q vdda vddd 0 puma_comparator
+lbus_a bus_a vcm_hold 1e6
+ltop_a top_a vcm_hold 1e6
 
 * DC hold for amplification: out = in - vshift, open above 1 kHz
 vshift outs out 0

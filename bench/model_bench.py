@@ -274,6 +274,8 @@ vpark park 0 0
 vtopsw topsw 0 {vddd}
 """ + "".join(f"vd{i} d{i} 0 0\n" for i in range(10)) + """
 xdac bus top vrefp vrefn vcm trk park topsw d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddd 0 puma_dac
+vvcmd vcmd 0 0.55 ac 0
+xvcmd vcmd 0 puma_dac_vcm_decap
 """
 
 
@@ -288,9 +290,10 @@ def dac_parameters(run_dir, env):
     control += ["alter vvrefp acmag = 0", "alter vvrefn acmag = 1",
                 f"ac lin 1 {FREQUENCY} {FREQUENCY}",
                 f"let call = imag(i(vvcm)) / (2 * pi * {FREQUENCY})", "print call",
-                "alter vvrefn acmag = 0", "alter vvcm acmag = 1",
+                "alter vvrefn acmag = 0", "alter vvcm acmag = 1", "alter vvcmd acmag = 1",
                 f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-                f"let ctop = -imag(i(vvcm)) / (2 * pi * {FREQUENCY})", "print ctop"]
+                # less the vcm pin's own decoupling, which a copy beside the DAC gives
+                f"let ctop = -imag(i(vvcm) - i(vvcmd)) / (2 * pi * {FREQUENCY})", "print ctop"]
     text = simulate(run_dir, "dac_bits", DAC + ".control\n" + "\n".join(control) + "\n.endc\n", env)
     capacitances = [printed(text, f"c{bit}") for bit in range(10)]
     total = printed(text, "call")

@@ -14,7 +14,10 @@ vctl_tst tst_s 0 0
 .param tpulse = {t16 + 4n}
 ipad in 0 pulse(0 0.4m {tpulse} 0.5n 0.5n 9.5n 1)
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground. Without it the operating point failed
+* at slow_cold (gmin and source stepping) once vpre and vtest came through 10 ohm and
+* the DAC took its pin decoupling; at the other corners it leaves the figures as they were.
+.option method=gear reltol=1e-4 rshunt=1e12
 * 4 pC, then 0 pC; the final value is taken 600 ns after the pulse
 .control
 set num_threads=1

@@ -51,6 +51,24 @@ Xa top bot puma_dac_c256
 Xb top bot puma_dac_c256
 .ends puma_dac_c512
 
+* vcm decoupling, fourteen units
+.subckt puma_dac_vcm_decap vcm vss
+Xc1 vcm vss cap_cmim w=70u l=70u  ; 7.4 pF each
+Xc2 vcm vss cap_cmim w=70u l=70u
+Xc3 vcm vss cap_cmim w=70u l=70u
+Xc4 vcm vss cap_cmim w=70u l=70u
+Xc5 vcm vss cap_cmim w=70u l=70u
+Xc6 vcm vss cap_cmim w=70u l=70u
+Xc7 vcm vss cap_cmim w=70u l=70u
+Xc8 vcm vss cap_cmim w=70u l=70u
+Xc9 vcm vss cap_cmim w=70u l=70u
+Xc10 vcm vss cap_cmim w=70u l=70u
+Xc11 vcm vss cap_cmim w=70u l=70u
+Xc12 vcm vss cap_cmim w=70u l=70u
+Xc13 vcm vss cap_cmim w=70u l=70u
+Xc14 vcm vss cap_cmim w=70u l=70u
+.ends puma_dac_vcm_decap
+
 * make delay
 * The first stage is long, since a long device spreads much less over corners than a short one.
 .subckt puma_dac_delay a y vdd vss
@@ -67,12 +85,14 @@ Cwm m vss 1f
 
 * bit slice
 * Switches and drivers scale with the bit weight, so that every plate settles with the same
-* time constant, and no device is narrower than 0.3u. Finger counts halve with the weight to
+* time constant, and no device is narrower than 0.3u. The vrefn switches are twice the
+* width that settling needs: the plates of a low code return the comparator's kickback
+* through them, and their thermal noise reaches the open top plate at every decision. Finger counts halve with the weight to
 * the nearest whole number, at least one. Gate wires grow by 0.2 fF per um of switch and
 * plate wires by 0.5 fF per unit.
 .subckt puma_dac_bit bot bus vrefp vrefn bn bp ren renb d vdd vss weight=512
 + wvp={max(0.3u, 192u*weight/512)} ngvp={max(1, floor(48*weight/512 + 0.5))}
-+ wvn={max(0.3u, 48u*weight/512)} ngvn={max(1, floor(12*weight/512 + 0.5))}
++ wvn={max(0.3u, 96u*weight/512)} ngvn={max(1, floor(24*weight/512 + 0.5))}
 + wbn={max(0.3u, 125u*weight/512)} ngbn={max(1, floor(25*weight/512 + 0.5))}
 + wbp={max(0.3u, 250u*weight/512)} ngbp={max(1, floor(50*weight/512 + 0.5))}
 + wgp={max(0.3u, wvp/16)} wgn={max(0.3u, wvn/8)}
@@ -117,15 +137,34 @@ Cwgn gn vss {2f + 0.2f*wvn/1u}
 * reference damping and decoupling
 * The comparator's kickback returns through the plates and the references, and with
 * 2.4 pF on each reference it moved the low codes against the middle ones by 2 LSB at
-* fast_hot. About 22 pF on each holds the references still enough.
+* fast_hot. The 66 pF on each also keeps the 10 ohm source's noise off the plates
+* during the decisions.
 Xrdp vrefp vrp vss rsil w=8u l=1u  ; 2.0 ohm
 Xrdn vrefn vrn vss rsil w=8u l=1u  ; 2.0 ohm
-Xcp1 vrp vss cap_cmim w=70u l=70u  ; 7.4 pF each
+Xcp1 vrp vss cap_cmim w=70u l=70u  ; 7.4 pF each, nine a reference
 Xcp2 vrp vss cap_cmim w=70u l=70u
 Xcp3 vrp vss cap_cmim w=70u l=70u
+Xcp4 vrp vss cap_cmim w=70u l=70u
+Xcp5 vrp vss cap_cmim w=70u l=70u
+Xcp6 vrp vss cap_cmim w=70u l=70u
+Xcp7 vrp vss cap_cmim w=70u l=70u
+Xcp8 vrp vss cap_cmim w=70u l=70u
+Xcp9 vrp vss cap_cmim w=70u l=70u
 Xcn1 vrn vss cap_cmim w=70u l=70u
 Xcn2 vrn vss cap_cmim w=70u l=70u
 Xcn3 vrn vss cap_cmim w=70u l=70u
+Xcn4 vrn vss cap_cmim w=70u l=70u
+Xcn5 vrn vss cap_cmim w=70u l=70u
+Xcn6 vrn vss cap_cmim w=70u l=70u
+Xcn7 vrn vss cap_cmim w=70u l=70u
+Xcn8 vrn vss cap_cmim w=70u l=70u
+Xcn9 vrn vss cap_cmim w=70u l=70u
+
+* vcm decoupling, 104 pF at the pin
+* The comparator decides the top plate against vcm, so vcm's noise at each decision
+* reaches one input alone. Behind the reference buffer's 10 ohm the pin alone gave
+* 16.5 uV of it at fast_hot; the MIM filters it below the comparator's window.
+Xcv vcm vss puma_dac_vcm_decap
 
 * bus and reference phases, at least 1 ns apart
 Xt1 trk tb vddd vss puma_inv  ; input buffer
@@ -190,7 +229,7 @@ XMt top wn vcm vss sg13_lv_nmos w=170u l=0.35u ng=21 as=33.5p ad=33.5p ps=186u p
 * charge injection dummy
 * Mtd, with source and drain on the top plate, takes back the charge that Mt leaves there.
 * It is driven from wn, so that it turns on only after Mt is off.
-Xw3 wn wd vddd vss puma_inv wn=2u wp=4u  ; dummy driver, after Mt
+Xw3 wn wd vddd vss puma_inv wn=8u wp=16u  ; dummy driver, after Mt; its noise reaches the top plate through Mtd's gate
 XMtd top wd top vss sg13_lv_nmos w=87u l=0.35u ng=11 as=17.7p ad=17.7p ps=99.4u pd=99.4u  ; 0.51 of Mt
 
 * wire loads
