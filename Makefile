@@ -98,9 +98,12 @@ noise-table: build
 	python3 tools/noise_table.py deck bench/enc.sp build/noise_table/enc.sp
 	sed 's#^deck = "bench/enc.sp"#deck = "build/noise_table/enc.sp"#' signoff/puma.toml > build/noise_table/puma.toml
 	grep -q '^deck = "build/noise_table/enc.sp"' build/noise_table/puma.toml
+# signoff sim also exits non-zero where the enc row is missed, so a corner fails here
+# only when its run printed no total; the table step then checks every figure.
 	for corner in $(CORNERS); do \
-		echo "noise-table: enc at $$corner, about 1.5 minutes"; \
-		signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner $$corner --out build/noise_table/$$corner > build/noise_table/$$corner.txt \
+		echo "noise-table: enc at $$corner, about 5 minutes"; \
+		signoff sim build/noise_table/puma.toml enc --schematic --samples 0 --corner $$corner --out build/noise_table/$$corner > build/noise_table/$$corner.txt; \
+		grep -q '^enc_e = ' build/noise_table/$$corner/spec/enc/$$corner/run.log \
 			|| { tail -5 build/noise_table/$$corner.txt; exit 1; }; \
 	done
 	python3 tools/noise_table.py table build/noise_table $(CORNERS) > build/noise_table/table.md

@@ -132,12 +132,18 @@ Sampling gate
 DAC
   Every one of the 1024 units is its own 2 by 2 um cap_cmim, so each draws its
   own mismatch, and the array is built in pairs without m. The bit switches
-  are scaled by weight (MSB: 192 um PMOS to vrefp, 48 um NMOS to vrefn). Each
+  are scaled by weight (MSB: 192 um PMOS to vrefp, 96 um NMOS to vrefn). Each
   side turns off at once and on after a long-channel delay, which gives at
   least 1.1 ns of break-before-make at fast_hot. The references pass an rsil
-  damping resistor of about 2.0 ohm and 22 pF of MIM decoupling inside the
+  damping resistor of about 2.0 ohm and 66 pF of MIM decoupling inside the
   block, which keeps the comparator's kickback, returning through the plates,
-  from moving the references with the code. A trial settles to within 0.03 LSB at the strobe at slow_cold.
+  from moving the references with the code. vcm carries 104 pF of MIM at the
+  pin, since the comparator decides against it and its noise at each
+  decision reaches that input alone. The vrefn switches are twice the width
+  that settling needs, which lowers both their noise on the top plate during
+  the decisions and the code-dependent error of the kickback's return at
+  low codes. With the vrefn switches at half that width and 22 pF on each
+  reference, a trial settled to within 0.03 LSB at the strobe at slow_cold.
 
 Comparator
   A StrongARM with 384/0.13 um inputs and 2 pF integration capacitors, a
@@ -181,29 +187,42 @@ high-pass at 1/(2 pi 150 ns), which stands for the noise that the reset level
 and the sample 150 ns later share, and the part of the reset switch's slow
 noise that it removes is added back as CF^2 kT R / 150 ns. The comparator acts
 at the decisions, so its input noise is referred to the sampled voltage
-through the top plate's attenuation (0.85 to 0.87) and to the input through
-CF. The shares at the two worst corners on the schematic, from enc runs made
-while the load was chosen (doc/failures.rst, attempt 4):
+through the top plate's attenuation (0.84 to 0.87) and to the input through
+CF. At the decisions its input pair sees what the channel's comparator sees:
+vcm behind its 10 ohm source on one input, and on the other the open top
+plate of the DAC at the pedestal code, which carries the noise of the DAC's
+switches and of vrefp and vrefn behind 10 ohm each. The floating plate is
+held for that run through a noiseless resistor that gives the 101 ns from
+the sample to the last decision. The shares at the two worst corners, from
+the CI run of the README (commit 3a5bd35):
 
-====================================  =========  =========
-Share (e rms)                         slow_hot   fast_hot
-====================================  =========  =========
-Charge frozen at reset release        2133       2301
-Amplification, sampled on the DAC     2714       2611
-Reset switch's slow noise             509        374
-Comparator                            1740       1888
-Total (limit 4000)                    3899       3978
-====================================  =========  =========
+==============================================  =========  =========
+Share (e rms)                                   slow_hot   fast_hot
+==============================================  =========  =========
+Charge frozen at reset release                  2143       2307
+Amplification, sampled on the DAC               2727       2617
+Reset switch's slow noise                       509        374
+Comparator and DAC switches at the decisions    1871       2022
+vcm, vrefp and vrefn at the decisions           526        539
+Total (limit 4000)                              4008       4085
+==============================================  =========  =========
+
+The budget is missed at both corners (signoff/pending). The comparator's
+input pair alone carries about 1900 e at fast_hot, and the CSA's three
+shares 3508 e, so the row needs a quieter comparator at the same decision
+time at slow_cold.
 
 Figures moved from the plan
 ---------------------------
 
-=====================  ============  ==========  ======================================
+=====================  ============  ==========  ==============================================
 Figure                 Plan          Now         Reason
-=====================  ============  ==========  ======================================
+=====================  ============  ==========  ==============================================
 CSA and bias power     1.66 mW       1.89 mW     gain boosters and filtered references
 Comparator power       0.10 mW       0.269 mW    noise needs 2 pF and a wide input pair
-Comparator noise       30 uV         19-32 uV    .noise estimate in the enc bench
+Noise at a decision    30 uV         21-35 uV    .noise estimate in the enc bench, pins and DAC switches included
 CSA output load        16 pF         20 pF       channel noise with the comparator counted
 Input device           (not set)     600/0.13    gm for the noise of all three sources
-=====================  ============  ==========  ======================================
+Reference decoupling   (not set)     66 pF       kickback's return and the references' noise
+vcm decoupling         (not set)     104 pF      vcm's noise at the decisions
+=====================  ============  ==========  ==============================================

@@ -152,12 +152,11 @@ pass.
      - medium
      - The channel bench trims as the tester does: a 0 pC cycle is
        converted and vpre is corrected by the code's distance from 32 within
-       the same transient (doc/tester_procedure.rst). inject and power keep
-       the first guess, because their figures don't depend on the pedestal
-       and a trim cycle would add about 50 CPU-minutes to CI
-       (doc/run_time.rst).
-     - channel prints trim_code, vpre_v and pedestal_code at every corner;
-       inject prints its 0 pC code as pedestal_code.
+       the same transient (doc/tester_procedure.rst). inject trims too
+       (N5). power keeps the first guess, because its figure doesn't depend
+       on the pedestal.
+     - channel and inject print trim_code, vpre_v and pedestal_code at every
+       corner.
    * - L3
      - The converter's error changes with the code (+4.7, +3.4 and +4.0 LSB
        at 0, 2 and 4 pC at typical), an end-point INL of about 1 LSB that a
@@ -338,7 +337,8 @@ read again from its netlists, benches, layout scripts and the logs of a
 clean-clone CI run at 600cdc6, with review runs on scratch copies. Its
 findings keep the numbers M1 to M10 of that review. The rows below say what
 covers each one now, or that it is open and which work will cover it. Rows
-N1 to N3 are further points of the same reading, repaired in this pass.
+N1 to N3 are further points of the same reading, and N4 and N5 later
+findings on the documents and on inject.
 
 .. list-table::
    :header-rows: 1
@@ -356,11 +356,11 @@ N1 to N3 are further points of the same reading, repaired in this pass.
        and 3995 e at fast_hot). vrefp, vrefn and vpre are counted
        noiseless.
      - high
-     - Open. The redesign of the comparator's input counts each pin's noise
-       at the source impedance that the datasheet states, with each pin's
-       share printed.
-     - enc at every corner, when that redesign lands. Until then the enc
-       row is met without these pins (README).
+     - enc counts vcm, vrefp, vrefn, vpre, vtest and the DAC's switches
+       behind their stated sources, each pin's share printed; puma_dac
+       decouples vcm and the references.
+     - enc at every corner: 4085 e at fast_hot, 4008 e at slow_hot, missed
+       (signoff/pending).
    * - M2
      - The sampled charge leaves out the top plate's parasitic, about 10 %
        on the top switch's share.
@@ -447,8 +447,9 @@ N1 to N3 are further points of the same reading, repaired in this pass.
        codes are converged. At fast_hot both codes come out one lower than
        converged (96 and 507 against 97 and 508), from reltol, so the
        figure is the same -2.62 LSB with the same one-code margin.
-     - doc/run_time.rst, Convergence of inject on the present design (runs
-       at 600cdc6).
+     - doc/run_time.rst, Convergence of inject at 600cdc6, and Convergence
+       of the trimmed inject (3a5bd35: -1.62 LSB at fast_hot at tighter
+       settings, -0.62 LSB in CI).
    * - N2
      - make noise-table had not been run on this design, so no figure
        showed the drawn core's devices.
@@ -456,7 +457,8 @@ N1 to N3 are further points of the same reading, repaired in this pass.
      - make noise-table lists every transistor and resistor of the core
        and the injector (tools/noise_table.py fails on any device left
        out).
-     - README, Noise by device: the run at 501c233 on the schematic.
+     - README, Noise by device: the run on the netlists of 3a5bd35, on the
+       schematic.
    * - N3
      - make demo printed nothing for 7 of its 7.5 minutes, and a wrong
        PDK_ROOT failed inside Magic.
@@ -471,3 +473,10 @@ N1 to N3 are further points of the same reading, repaired in this pass.
      - The Noise budget states the weighting, and the trim step waits for
        Vbase to settle.
      - doc/architecture.rst; doc/tester_procedure.rst, step 1.
+   * - N5
+     - Trimmed as the tester trims, inject read -3.62 LSB at fast_hot: a
+       code difference rounds with the pedestal's place within its code.
+     - high
+     - inject trims and takes two start levels; pin decoupling and wider
+       vrefn switches in puma_dac.
+     - inject, inject_mismatch, make inject-crossings: -0.62 to -1.62 LSB.

@@ -123,6 +123,86 @@ Operating point of the enc bench
   (0.377 V at the input instead of 0.409 V at typical). The holds are now
   inductors, shorted to 1 nH for the transient only.
 
+Channel noise with the pins counted
+-----------------------------------
+
+The comparator's noise pair had both inputs on vcm, so vcm's noise cancelled,
+and the DAC and the references took no part. The enc bench now puts vcm
+behind its own 10 ohm on the pair's first input and the open top plate of a
+DAC at the pedestal code, its references behind 10 ohm each, on the second
+(commit 2c47ff3). The figures below are from ``signoff sim signoff/puma.toml
+enc --samples 0`` on scratch copies of the tree at c3e8c5e, each with the
+change named. The fast_hot runs of attempts 1 and 3 held the decision DAC's
+plates by their resistors alone, without the DC inductors of c3e8c5e, which
+at fast_hot gives the same noise at the decisions to four digits. With nothing changed, enc gave 3656, 3330, 4112 and 4250 e at
+typical, slow_cold, slow_hot and fast_hot (limit 4000). At fast_hot the
+decisions carried 39.7 uV: the pair and the DAC's switches 35.0 uV, vcm
+16.5 uV and vrefn 8.7 uV.
+
+Attempt 1: decoupling inside puma_dac
+  104 pF of MIM on vcm took vcm's part at fast_hot from 16.5 to 6.6 uV and
+  enc to 4158 e, 66 pF instead of 22 pF on each reference took vrefn's from
+  8.7 to 6.0 uV and enc to 4138 e, and a dummy-switch driver four times
+  wider, whose noise reaches the top plate through the dummy's gate, gave
+  4126 e.
+
+Attempt 2: wider vrefn switches
+  Doubling every vrefn bit switch (96 um at the MSB) lowers the thermal
+  noise that the plates of a low code put on the top plate. enc gave 3551,
+  3271, 4010 and 4088 e. The pair alone now carries 31.8 of the 34.8 uV at
+  the decisions at fast_hot, and with the CSA's shares (3508 e there) it
+  leaves about 3996 e even if nothing else reached the decisions.
+
+Attempt 3: larger integration capacitors
+  Integration capacitors of 29.6 um square instead of 26 um (1.3 times)
+  lengthen the comparator's window from 0.327 to 0.387 ns at fast_hot and
+  gave 4017 e there and 3943 e at slow_hot. The comparator bench's decision
+  time at 0.25 LSB at slow_cold went from 3.40 to 3.94 ns, more than the
+  0.46 ns that the SAR loop keeps there, so the change was left out.
+
+The design keeps attempts 1 and 2. The CI run at 3a5bd35 gave 3549, 3269,
+4008 and 4085 e. The row needs a comparator that is quieter at the same
+decision time at slow_cold (a preamplifier or a double-tail latch), and
+stands in signoff/pending until then.
+
+Test injection at the trimmed pedestal
+--------------------------------------
+
+inject kept the operating point's first guess for vpre (pedestal 85 to 96),
+on the ground that a difference of two codes does not depend on the
+pedestal. It does, by a code, because the pedestal's place within its code
+decides whether the difference rounds up or down. The bench now trims vpre
+from a 0 pC cycle and converts the zero and half-scale cycles at the trimmed
+start level and again half an LSB lower (commit c3e8c5e). It then gave -3.62
+LSB at fast_hot (codes 33, 443 at the lower start level) and -2.62 LSB at
+typical (limit 3). A copy of the settle deck in test mode, with the
+converter left out, put the CSA output's step for vtest = 0.5 V at 412.15
+LSB at fast_hot and 412.70 LSB at typical against the ideal 413.62 LSB, the
+same 150 ns and 600 ns after the step, so about 1.5 LSB of the error is the
+front end's static gain. A DC sweep of the open-loop gain gave 3600 to
+6500 over the range at fast_hot, which explains about 0.5 LSB of it, and
+the rest was not traced. The converter took another 1 to 2 LSB between
+codes 33 and 443. The attempts below are ``signoff sim signoff/puma.toml
+inject --samples 0 --corner fast_hot`` on scratch copies of c3e8c5e.
+
+Attempt 1: 104 pF on vcm
+  Codes 32, 443, 32 and 442, -3.62 LSB. The trim code fell from 96 to 92.
+
+Attempt 2: 66 pF on each reference as well
+  Codes 32, 444, 32 and 443, -2.62 LSB.
+
+Attempt 3: the vrefn switches doubled and the dummy's driver widened
+  Codes 32, 445, 32 and 445, -0.62 LSB, and -0.62 LSB at typical. The
+  sampled levels still differ by 412.1 LSB at fast_hot, so the converter
+  now reads the half-scale code 0.9 LSB further from the zero one instead
+  of 1.6 LSB nearer. Doubling the vrefp switches as well gave -2.62 LSB at
+  fast_hot and -1.62 LSB at typical, and attempt 3 with 44 pF instead of
+  104 pF on vcm and 44 pF on each reference gave -1.62 LSB and -0.62 LSB,
+  with enc at 4110 e at fast_hot. Neither was taken. The CI run at 3a5bd35
+  gave -0.62 LSB at every corner and -1.62 LSB at worst in the 30 mismatch
+  samples, and make inject-crossings -1.62 to -0.62 LSB at the nine
+  crossings (doc/runs_outside_ci.rst).
+
 Sampling gate and DAC
 ---------------------
 
@@ -431,3 +511,8 @@ Where it stands
   at fast_hot on a scratch copy (doc/run_time.rst) and is the next lever,
   with the power bench's window moved to a converting cycle. The figures
   stand in signoff/pending (ci_time).
+
+  Since then inject trims and converts two pairs of cycles (1.675 us
+  instead of 0.75 us), because its figure turns on the pedestal's place
+  within its code. The clean-clone run at 3a5bd35 on 8 cores took 66.8
+  minutes and 447 CPU-minutes, inject's 34 runs 267 of them.

@@ -301,4 +301,6 @@ The injected step is 0.56 mV (0.25 %, about 1 LSB) smaller on the extracted
 core, mostly because of the 0.2 % of extra feedback capacitance above. The
 inject error counts whole codes, and here the pedestal and the half-scale
 code both moved down by one (33 and 445 on the schematic, 32 and 444
-extracted). Note that enc at fast_hot is left 5 e under its limit.
+extracted). enc at fast_hot was left 5 e under its limit then; since the
+enc bench counts the pins and the DAC's switches at the decisions, the row
+is missed (signoff/pending).

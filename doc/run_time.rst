@@ -374,13 +374,13 @@ A trim cycle would make inject 1.06 us and power 0.94 us long. inject runs
 34 times in CI (four corners and 30 mismatch samples), so its trim cycle
 alone would add about 50 CPU-minutes, and power would take about three
 times its old time. A partial run of CI at commit 5b4cb42 on a loaded
-machine had spent 25 minutes before it finished the inject row, so only
-channel trims from a 0 pC code. inject's figure is a difference of two
-codes and power does not depend on the pedestal, so both keep the operating
-point's first guess, and inject prints its 0 pC code as its pedestal. The
-convergence comparison above was made with the trimmed inject deck. The
-untrimmed deck, whose pedestal sits near code 73, has not been compared at
-tighter tolerances.
+machine had spent 25 minutes before it finished the inject row, so inject
+was left untrimmed for a time. Its difference of two codes does depend on
+the pedestal, by a code, so inject now trims and converts its pair at two
+start levels half an LSB apart (doc/failures.rst, Test injection at the
+trimmed pedestal), which makes it 1.675 us long. power does not depend on the
+pedestal and keeps the operating point's first guess. The convergence
+comparison above was made with an earlier trimmed inject deck.
 
 Merged fingers of the extracted core
 ------------------------------------
@@ -576,8 +576,8 @@ code of both their neighbours. The dnl run took 29 CPU-seconds, and the 30
 mismatch samples at slow_cold gave the same figures as before (lowest DNL
 -0.3127 LSB in sample 9).
 
-Convergence of inject on the present design
--------------------------------------------
+Convergence of inject at 600cdc6
+--------------------------------
 
 The convergence study above was made at 892d6bd, before the comparator,
 the input device, the CSA load and the pedestal trim changed. inject was
@@ -691,6 +691,33 @@ meets the limit of 3 LSB with the same margin of one code as CI's. The
 printed pedestal code at fast_hot is 96 against a converged 97. The
 mismatch samples, slow_cold and slow_hot were not run at tighter settings,
 and neither was any change of trtol.
+
+Convergence of the trimmed inject
+---------------------------------
+
+The inject deck of 3a5bd35 trims vpre and converts its zero and half-scale
+cycles at two start levels, on the DAC of that commit. It ran once more at
+typical and fast_hot with reltol of 1e-4 and ngspice's default step limit
+of 0.1 ns (copies of signoff/puma.toml and bench/inject.sp, ``signoff sim
+... inject --samples 0``) and is compared here with the CI run at 3a5bd35.
+The codes are the trim code, then the zero and half-scale codes at the
+trimmed start level and half an LSB lower.
+
+========  ============  =====================  =============================  =========  ======
+Corner    Settings      Codes                  Sampled levels (V)             error_lsb  CPU s
+========  ============  =====================  =============================  =========  ======
+typical   CI            80; 32, 446; 32, 445   0.259257, 0.480878, 0.259010   -0.62      396
+typical   tighter       80; 32, 445; 32, 445   0.259225, 0.480857, 0.258965   -0.62      886
+fast_hot  CI            87; 32, 445; 32, 445   0.257979, 0.479332, 0.257701   -0.62      471
+fast_hot  tighter       87; 32, 445; 32, 444   0.257955, 0.479305, 0.257674   -1.62      1018
+========  ============  =====================  =============================  =========  ======
+
+(The sampled levels are those of the first three cycles after the trim.)
+The tighter settings move one half-scale code by one at each corner, and
+the figure at fast_hot from -0.62 to -1.62 LSB, still 1.38 LSB inside the
+limit. The sampled levels move by under 50 uV (0.1 LSB), so again the
+conversion carries the numerical error. The mismatch samples and the slow
+corners were not run at tighter settings.
 
 A conversion only for a valid sample
 ------------------------------------

@@ -12,7 +12,9 @@ Unless its section says otherwise, every run was made on 2026-12-22 between
 with puma_csa_core and puma_injector extracted from the drawn cells in
 build/layout and the other blocks as schematics. The settle runs at the
 crossings, the package, routed-delay and gate-level runs were made later,
-on the spice/ of ed6f2dd, which is the macro's now.
+on the spice/ of ed6f2dd. puma_dac has changed since (decoupling on vcm and
+the references and wider vrefn switches, 3a5bd35), and of these runs only
+Inject at the crossings was made on it.
 
 Crossings
 ---------
@@ -188,6 +190,40 @@ the drawn capacitor values, so this is no miss of the channel. The
 comparator's offset doubles at the two capacitor crossings (10.85 mV and
 -10.83 mV, about 20 LSB). The channel's trim took it up at slow_fast_caps,
 where the pedestal landed on 33.
+
+Inject at the crossings
+-----------------------
+
+The inject row binds at every corner that the specification's ranges
+allow. ``make inject-crossings`` runs the inject bench at the nine crossings
+of 1.08 and 1.32 V, 0 and 85 C and tt, ss and ff transistors that the
+locked corners leave out (bench/inject_crossings.toml; ss with the wcs
+passives, ff with bcs)::
+
+  signoff sim bench/inject_crossings.toml inject --samples 0 --corner CROSSINGS -j 3
+
+The run was made on 2026-12-23 from 19:25 to 19:57 UTC on a copy of the
+working tree whose spice/, inject deck and signoff/puma.toml are those of
+3a5bd35, before that commit was made. The codes are the trim
+code, then the zero and half-scale codes at the trimmed start level and
+half an LSB lower.
+
+=================  =====================  =========
+Corner             Codes                  error_lsb
+=================  =====================  =========
+typical_low_cold   80; 33, 445; 32, 445   -1.62
+typical_low_hot    78; 32, 444; 32, 444   -1.62
+typical_high_cold  80; 32, 446; 32, 445   -0.62
+typical_high_hot   79; 32, 445; 31, 444   -0.62
+slow_high_cold     72; 32, 445; 31, 445   -0.62
+slow_high_hot      72; 32, 445; 31, 445   -0.62
+fast_low_cold      87; 33, 445; 32, 444   -1.62
+fast_low_hot       84; 32, 444; 31, 443   -1.62
+fast_high_cold     90; 32, 445; 32, 445   -0.62
+=================  =====================  =========
+
+With the locked corners (-0.62 LSB at each, CI run at 3a5bd35) the row holds
+at every crossing, with at least 1.38 LSB of margin.
 
 Pedestal drift
 --------------
@@ -407,6 +443,25 @@ rsil (2 um by 1.5 um) in puma_dac. enc's operating point at slow_cold then
 failed (gmin and source stepping), and ngspice went on from a transient
 operating point with the CSA input at 0.019 V and reported 3281 e. The enc
 bench does not reject such a start (signoff/pending, op_fallback).
+
+With the present macro
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make package`` ran again on 2026-12-23 from 22:18 to 22:39 UTC on the
+spice/ and bench/ of 3a5bd35, whose puma_dac carries 104 pF on vcm and
+66 pF on each reference. The expected codes are again 255, 256, 511, 512,
+767 and 768:
+
+=========  ============================  ============================  ============================
+Corner     10 ohm (buffer)               Package (package)             Package and network (testchip)
+=========  ============================  ============================  ============================
+slow_cold  267, 267, 523, 523, 779, 780  268, 269, 524, 525, 781, 781  268, 269, 525, 525, 781, 781
+fast_hot   273, 274, 530, 531, 787, 788  275, 276, 532, 532, 788, 789  276, 277, 533, 533, 790, 790
+=========  ============================  ============================  ============================
+
+The bare package now moves the codes by +1 to +2 and the test chip's
+network by +1 to +3, so a bonded test chip needs no network beside this
+macro.
 
 Routed logic delays
 -------------------

@@ -61,17 +61,20 @@ The tester repeats steps 3 and 4 in these cases:
   so. One more correction from the pedestal removes it.
 
 A channel whose pedestal is still more than 2 codes from 32 after three
-corrections fails. The noise of one code is about 0.13 LSB rms (ENC of
-3995 e at fast_hot, the worst corner of the enc bench), so a single code is
-enough. A tester that wants a fractional pedestal averages 8 codes.
+corrections fails. The noise of one code is about 0.15 LSB rms (ENC of
+4085 e at fast_hot, the worst corner of the enc bench, where one LSB is
+about 27,200 e), so a single code is enough. A tester that wants a
+fractional pedestal averages 8 codes.
 
 The channel bench trims in the same way (bench/trim.inc). It converts 0 pC
 in cycle 0 and prints the code that the trim saw (trim_code), the trimmed
 vpre (vpre_v) and the first 0 pC code after the trim (pedestal_code). It has
-no second correction, and a clipped trim code voids its run. inject and
-power keep the first guess, since their figures do not depend on the
-pedestal (doc/run_time.rst). Step 2 says how often the tester must trim
-again as the chip warms up.
+no second correction, and a clipped trim code voids its run. inject trims
+the same way, and then converts its zero and half-scale cycles at the
+trimmed start level and again half an LSB lower, because a difference of
+two codes rounds up or down with the pedestal's place within its code.
+power keeps the first guess, since it does not depend on the pedestal.
+Step 2 says how often the tester must trim again as the chip warms up.
 
 Trim results
 ~~~~~~~~~~~~
@@ -80,19 +83,17 @@ Trim results
 Corner    First  First guess  Trimmed   Pedestal  Figure
           code   vpre (V)     vpre (V)  code
 ========  =====  ===========  ========  ========  =====================
-typical   85     0.3182       0.3822    33        gain_error_pct -0.30
-fast_hot  96     0.0979       0.1752    33        gain_error_pct 10.58
+typical   80     0.3181       0.3761    33        gain_error_pct -0.18
+fast_hot  87     0.0979       0.1643    32        gain_error_pct 10.94
 ========  =====  ===========  ========  ========  =====================
 
-These come from the channel bench, ``signoff sim signoff/puma.toml channel
---corner CORNER --samples 0`` on the files of commit 600cdc6, whose spice/
-and channel deck are those of the README's run, and their codes and gain
-errors match the README's. Vbase was 0.4086 V at typical and 0.3107 V at
-fast_hot. Without the code step the pedestal would sit at the first code,
-85 to 96. The pedestal lands on 32 or 33 because the trim moves the start
-level by whole codes, so the 0 pC sample keeps the place within its code
-that the first sample had. At fast_hot the 0 pC code is 32 with tighter
-simulator tolerances and 33 with the benches' own (doc/run_time.rst).
+These come from the channel bench of the README's CI run (commit
+3a5bd35). Vbase was 0.4086 V at typical and 0.3107 V at fast_hot. Without
+the code step the pedestal would sit at the first code, 80 to 87. The
+pedestal lands on 32 or 33 because the trim moves the start level by whole
+codes, so the 0 pC sample keeps the place within its code that the first
+sample had. inject's codes at tighter simulator tolerances are in
+doc/run_time.rst.
 
 Step 2: trimming again as the temperature changes
 -------------------------------------------------
@@ -156,29 +157,29 @@ The linearity bench (bench/model_bench.py) runs the procedure on the
 real-number model with the parameters of each corner, after the ramp that
 gives its own inl row. The model has no noise in these runs, and takes the
 converter's code-dependent error from a transistor converter at five code
-centres. From the CI run (``bash .ci/run`` on a fresh clone of commit
-1000bfa, the linearity bench's command logs):
+centres. From the CI run of the README (``bash .ci/run`` on a fresh clone
+of commit 3a5bd35, the linearity bench's command logs):
 
 ==========  =====  ========  ===========  ==========  ========  ========
 Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max
             code   code      (codes/V)    (%)         (LSB)     (LSB)
 ==========  =====  ========  ===========  ==========  ========  ========
-typical     53     33        826          -0.149      -0.042    0.655
-slow_cold   46     32        826          -0.149      -0.042    0.290
-slow_hot    46     32        826          -0.149      -0.043    0.557
-fast_hot    60     32        828          +0.092      -0.043    0.904
+typical     48     32        828          +0.092      -0.040    0.413
+slow_cold   44     32        826          -0.149      -0.041    0.236
+slow_hot    42     32        828          +0.092      -0.042    0.197
+fast_hot    50     32        830          +0.334      -0.040    0.507
 ==========  =====  ========  ===========  ==========  ========  ========
 
 The gain hardly moves with the corner because Cinj and CF are MIM
 capacitors of one kind, whose ratio the corners keep, and the CSA's
 open-loop gain leaves a fraction of a code over the range. At fast_hot the
-converter's error table adds 1.5 codes between 0.5 V and 1.0 V. The DNL and
-INL by code density follows the inl row's ramp of charge (0.26 to 1.13
-LSB), both set by the converter's error table, but not to the digit:
-0.90 against 1.13 LSB at fast_hot and 0.66 against 0.65 at typical. The
+converter's error table adds about 1.5 codes between 0.5 V and 1.0 V. The
+DNL and INL by code density follows the inl row's ramp of charge (0.18 to
+0.55 LSB), both set by the converter's error table, but not to the digit:
+0.51 against 0.55 LSB at fast_hot and 0.41 against 0.40 at typical. The
 density method builds its code edges from hit counts, about 0.1 LSB apart
 at 19 hits a code, where the ramp of charge finds each edge to 1/32 LSB.
-The difference at fast_hot has not been traced further. Beside the transistors: the inject bench's error_lsb
-(half-scale test code against the ideal, README) was -1.62 LSB at typical
-and -2.62 LSB at fast_hot in the same run, about -0.4 % and -0.6 % of gain at vtest
-0.5 V, which the model does not show because it has no comparator kickback.
+On the transistors the inject bench's error_lsb (half-scale test code
+against the ideal, at the trimmed start level and half an LSB lower) was
+-0.62 LSB at every corner in the same run, about -0.15 % of gain at vtest
+0.5 V.

@@ -38,9 +38,9 @@ every bench simulates them extracted.
 
 ## Results
 
-Every figure below comes from one run: `taskset -c 0,1 bash .ci/run` on a
-fresh clone of commit 2c14b28 on 2026-12-23, on two cores, with an empty
-HOME and the shared lock beside it (the spec/values.csv and command logs of
+Every figure below comes from one run: `bash .ci/run` on a fresh clone of
+commit 3a5bd35 on 2026-12-23, on an 8-core machine, with an empty HOME and
+the shared lock beside it (the spec/values.csv and command logs of
 build/signoff/puma and build/signoff/puma_csa). The CSA core and the
 injector are simulated from their extracted layouts (Magic, capacitance
 only, the core's fingers merged as in doc/run_time.rst), the other blocks as
@@ -53,67 +53,73 @@ logic rows the RTL in Icarus, and the flow rows the routed logic.
 
 | Row | Figure | Limit | Corners | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
-| enc | ENC, .noise estimate with reset-and-sample weighting, comparator included | at most 4000 e | all four | 3995 e (fast_hot) | transistors | met |
-| enc_stretch | the same | at most 2500 e | all four | 3995 e (fast_hot) | transistors | missed (stretch) |
+| enc | ENC, .noise estimate with reset-and-sample weighting, the comparator and the pins at the decisions included | at most 4000 e | all four | 4085 e (fast_hot); 4008 e at slow_hot | transistors | missed, pending |
+| enc_stretch | the same | at most 2500 e | all four | 4085 e (fast_hot) | transistors | missed (stretch) |
 | settle | CSA output 150 ns after 4 pC, against its final value | at most 0.5 LSB | all four | 0.088 LSB (fast_hot) | transistors | met |
-| inject | half-scale test code minus zero code, less the ideal | within 3 LSB | all four | -2.62 LSB (fast_hot) | transistors | met |
-| inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -1.62 LSB (every sample) | transistors | met |
-| dnl | lowest DNL over 0 to 4 pC, 30 mismatch samples | above -0.9 LSB | slow_cold | -0.313 LSB (sample 9) | model, DAC weights from transistor benches | met |
-| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 1.13 LSB (fast_hot); 0.65, 0.26, 0.51 at typical, slow_cold, slow_hot | model with the transistor converter's error | met |
-| model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | -1 LSB (fast_hot); 0 at the other three | model and transistors | met |
+| inject | half-scale test code minus zero code, less the ideal, at the trimmed start level and half an LSB lower | within 3 LSB | all four | -0.62 LSB (every corner) | transistors | met |
+| inject_mismatch | the same, 30 mismatch samples | within 3 LSB | typical | -1.62 LSB (samples 20 and 23) | transistors | met |
+| dnl | lowest DNL over 0 to 4 pC, 30 mismatch samples | above -0.9 LSB | slow_cold | -0.250 LSB (sample 9) | model, DAC weights from transistor benches | met |
+| inl | largest absolute INL over 0 to 4 pC | within 1.5 LSB | all four | 0.55 LSB (fast_hot); 0.40, 0.21, 0.18 at typical, slow_cold, slow_hot | model with the transistor converter's error | met |
+| model_agreement | model code minus transistor code for 2 pC | within 2 LSB | all four | +1 LSB (fast_hot); 0 at the other three | model and transistors | met |
 | power | channel power while converting | at most 2.5 mW | typical | 2.30 mW | transistors, logic as kit cells | met |
 | power_stretch | the same | at most 1.2 mW | typical | 2.30 mW | the same | missed (stretch) |
-| channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.30 % | transistors | met |
-| channel | the same | within 15 % | all four | +10.6 % (fast_hot); -9.4 % and -9.6 % at the slow corners | transistors | met |
+| channel_typical | gain error, 0 to 4 pC | within 2 % | typical | -0.18 % | transistors | met |
+| channel | the same | within 15 % | all four | +10.9 % (fast_hot); -9.2 % and -9.4 % at the slow corners | transistors | met |
 | stability | lower phase margin of the CSA loop | at least 60 deg | all four | 63.0 deg (fast_hot) | transistors | met |
 | stability (puma_csa) | the same, in the configuration of the drawn cells | at least 60 deg | all four | 63.0 deg (fast_hot) | transistors | met |
-| sample_settle | DAC bottom plates one subcycle after a step | at most 0.5 LSB | all four | 0.128 LSB (slow_cold) | transistors | met |
+| sample_settle | DAC bottom plates one subcycle after a step | at most 0.5 LSB | all four | 0.148 LSB (slow_cold) | transistors | met |
 | logic_bench | failed checks of the logic bench around the model | 0 | once | 0 | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | 0 | once | 0 | RTL in Icarus | met |
 | flow_routing | violations left in the routed logic | 0 | once | 0 | stock OpenROAD flow | met |
 | flow_setup | worst setup slack, slow and fast, 5 % derate | at least 0 ns | once | 0.016 ns (slow) | stock OpenROAD flow | met |
 | flow_hold | worst hold slack, slow and fast, 5 % derate | at least 0 ns | once | 0.023 ns (fast, a glitch check) | stock OpenROAD flow | met |
 | channel_order (own) | codes out of order, or 6 pC not at 1023 | 0 | all four | 0 | transistors | met |
-| channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.202 LSB (fast_hot) | transistors | met |
+| channel_memory (own) | 0 pC after 6 pC against 0 pC after 4 pC | at most 0.5 LSB | all four | 0.232 LSB (fast_hot) | transistors | met |
 | adc_code_errors (own) | wrong codes 0.25 LSB either side of 256, 512, 768 | 0 | all four | 6 at every corner | transistors, the linearity bench's converter run | open |
 
-signoff/puma.toml ended SIGNOFF OPEN, with adc_code_errors as its only
-failed row, which signoff/pending lists, and its three planted faults
-caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short by
-dnl at -1 LSB in all 30 samples, logic_park_late by logic_bench
-with 8708 failed checks). Every figure in the table is that of the run at
-1000bfa to the digits given, but inl at slow_hot (0.506 against 0.505 LSB),
-and inl moved by at most 0.002 LSB at any corner with the converter table's
-new inputs. signoff/puma_csa.toml ended
-SIGNOFF PASS (zero DRC errors, LVS match on the merged netlist, its
-stability row met at every corner, the layout fault caught).
+signoff/puma.toml ended SIGNOFF OPEN. Its failed rows are enc and
+adc_code_errors, which signoff/pending lists, and its three planted faults
+were caught (sample_nmos_only by sample_settle at 163 LSB, dac_group_short
+by dnl at -1 LSB in all 30 samples, logic_park_late by logic_bench with
+8708 failed checks). signoff/puma_csa.toml ended SIGNOFF PASS (zero DRC
+errors, LVS match on the merged netlist, its stability row met at every
+corner, the layout fault caught).
+
+enc fails at fast_hot and at slow_hot. The bench now counts what the
+comparator sees at each decision: vcm behind its 10 ohm on one input, and
+on the other the open top plate, which carries the noise of the DAC's
+switches and of vrefp and vrefn through the plates. Decoupling on vcm and
+the references and wider vrefn switches inside puma_dac took the fast_hot
+figure from 4250 to 4085 e. The comparator's input pair alone carries about
+1900 e there, which leaves no room beside the CSA's own 3500 e, and the
+larger integration capacitors that would quiet it slow the decision at
+slow_cold past the SAR loop's margin (doc/failures.rst, Channel noise with
+the pins counted).
+
+inject trims vpre from a 0 pC cycle as the tester does, and converts the
+zero and half-scale cycles at the trimmed start level and again half an
+LSB lower, because the difference of two codes rounds with the pedestal's
+place within its code. Every corner gave -0.62 LSB, codes 32 and 445 or 446
+at the trimmed level. The CSA output steps by 412.1 (fast_hot) to 413.1
+LSB (slow_cold) against the ideal 413.62 LSB, and the converter reads the
+half-scale code 0 to 1.4 LSB further from the zero code. The nine crossings of supply,
+temperature and process that the locked corners leave out gave -1.62 to
+-0.62 LSB (make inject-crossings, doc/runs_outside_ci.rst).
 
 The agree bench also converts 0 and 4 pC. The model and the transistors
-gave 33 and 33 at 0 pC at typical and 32 and 33 at the other corners, and
-at 4 pC 858 and 858 (typical), 782 and 783 (slow_cold), 781 and 781
-(slow_hot) and 948 and 948 (fast_hot). At 2 pC they gave 444 and 444, 407
-and 407, 406 and 406, and 488 and 489. The model takes the converter's
+gave 32 and 32 at 0 pC at every corner but slow_hot (32 and 33), and at
+4 pC 859 and 859 (typical), 783 and 783 (slow_cold), 783 and 783
+(slow_hot) and 951 and 950 (fast_hot). At 2 pC they gave 445 and 445, 407
+and 407, 407 and 407, and 491 and 490. The model takes the converter's
 code-dependent error from a transistor converter at five codes (the centres
 of codes 32 and 992, and a quarter of an LSB either side of the carries 256,
-512 and 768, which are also the inputs of adc_code_errors). It reads 13 to
-28 LSB high and bows by 0.5 to 2 LSB between the middle and the ends of the
-range. That bow sets the inl figure: 1.13 LSB at
-fast_hot, where the converter reads 26.5 LSB high at code 512 and 28.5 at
-code 992. An earlier table with one conversion a code put it at 1.52 LSB
-(doc/failures.rst, INL with the converter's error).
+512 and 768, which are also the inputs of adc_code_errors). It reads 10 to
+21 LSB high and rises by 1 to 3 LSB from the bottom of the range to the
+top. That rise sets the inl figure: 0.55 LSB at fast_hot, where the
+converter reads 18 LSB high at code 32 and 21 at code 992.
 
 Rows that keep less than the 20 % margin aimed at, and why:
 
-- enc keeps 5 e at fast_hot and 80 e at slow_hot. The CSA's load sets both
-  the noise and the recovery from a 6 pC overload, and at 24 pF the memory
-  row failed (doc/failures.rst, channel noise, attempts 3 and 4). The
-  comparator's share (1360 to 1900 e) is bought with its decision time,
-  which leaves the SAR loop 0.46 ns at slow_cold.
-- inject is -2.62 LSB at fast_hot (codes 96 and 507). The comparator's
-  kickback moves low codes against middle ones, and the codes are whole
-  numbers, so one code either way moves the figure by 1 LSB.
-- inl keeps 25 % at fast_hot, set by the converter's bow, which the
-  table gives to the nearest half LSB.
 - stability keeps 5 % at fast_hot, where the reset loop's margin falls as
   the load grows.
 - power keeps 8 %. The CSA takes 1.88 mW of the 2.30 mW, and its current
@@ -124,41 +130,57 @@ Rows that keep less than the 20 % margin aimed at, and why:
 
 ### Noise by source
 
-From the same run's enc bench (electrons at the input, the comparator in uV
-at its input too). The devices of the drawn core lose their names in the
-extracted netlist, so the bench lists the shares of the schematic blocks'
-switches only. Noise by device, below, lists the core's devices on the
-schematic.
+From the same run's enc bench (electrons at the input, the decisions in uV
+at the comparator's input too). The devices of the drawn core lose their
+names in the extracted netlist, so the bench lists the shares of the
+schematic blocks' switches and of the pins only. Noise by device, below,
+lists the core's devices on the schematic.
 
 | Share | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | charge frozen at reset release | 1932 | 1753 | 2143 | 2307 |
-| amplification, sampled on the DAC | 2361 | 2276 | 2732 | 2624 |
-| of which the DAC top switch | 806 | 981 | 1079 | 761 |
-| of which the sampling gate | 577 | 507 | 640 | 616 |
+| amplification, sampled on the DAC | 2355 | 2272 | 2727 | 2617 |
+| of which the DAC top switch | 888 | 1022 | 1123 | 854 |
+| of which the sampling gate | 616 | 521 | 657 | 664 |
 | reset switch's slow noise | 399 | 443 | 509 | 374 |
-| comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
-| total | 3475 | 3209 | 3920 | 3995 |
+| comparator and DAC switches at the decisions | 1708 (26.0 uV) | 1439 (20.3 uV) | 1871 (26.3 uV) | 2022 (33.6 uV) |
+| vcm, vrefp and vrefn at the decisions | 489 | 427 | 526 | 539 |
+| total | 3549 | 3269 | 4008 | 4085 |
+
+Each pin's share over both phases and the decisions, in the same run:
+
+| Pin (10 ohm source) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| vcm | 446 | 398 | 476 | 485 |
+| vrefn | 330 | 287 | 354 | 361 |
+| vrefp | 11 | 9 | 12 | 12 |
+| vpre | 44 | 46 | 48 | 41 |
+| vtest | <1 | <1 | <1 | <1 |
+
+At the decisions the DAC sits at the pedestal code, with bit 5 on vrefp
+and every other plate on vrefn, which is why vrefp's share is small.
 
 ### Noise by device
 
 `make noise-table` runs the same enc bench with every transistor and resistor
 of the CSA core and of the injector listed. It simulates the schematic, where
 the devices keep their names, while the benches of CI simulate the extracted
-core. Its totals are 11 to 18 e below those above. The table is from
-`make noise-table` at commit 501c233 on 2026-12-23, the four corners run one
-after another (7.4 minutes). Each row adds its devices' shares of both phases
-in quadrature: channel, induced gate and flicker noise for a transistor, body
-and end noise for a resistor (electrons at the input).
+core. Its totals are 11 to 16 e below those above. The table is from
+`make noise-table` on 2026-12-23 on the spice/ and bench/ of commit 3a5bd35,
+the four corners run one after another (16 minutes, beside other
+simulations). Each row adds its devices' shares of both phases in
+quadrature: channel, induced gate and flicker noise for a transistor, body
+and end noise for a resistor, and each pin's share over both phases and the
+decisions (electrons at the input).
 
 | Source | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| input device (XM1) | 1426 | 1371 | 1534 | 1542 |
-| input cascode (XM1C) | 206 | 180 | 230 | 239 |
-| folding source (XMF) | 1413 | 1290 | 1519 | 1606 |
-| PMOS cascode (XMCF) | 88 | 68 | 89 | 116 |
-| NMOS cascode (XMCL) | 37 | 29 | 42 | 46 |
-| load source (XML) | 667 | 618 | 718 | 742 |
+| input device (XM1) | 1424 | 1369 | 1532 | 1540 |
+| input cascode (XM1C) | 205 | 180 | 229 | 239 |
+| folding source (XMF) | 1411 | 1288 | 1517 | 1604 |
+| PMOS cascode (XMCF) | 89 | 68 | 90 | 117 |
+| NMOS cascode (XMCL) | 38 | 29 | 42 | 47 |
+| load source (XML) | 666 | 617 | 717 | 741 |
 | reset switch (XMR) | 189 | 273 | 287 | 192 |
 | reset resistor (XRR) | 1356 | 1286 | 1507 | 1479 |
 | reset switch driver | 240 | 211 | 248 | 270 |
@@ -167,27 +189,33 @@ and end noise for a resistor (electrons at the input).
 | fold reference filter (XRFRF) | 131 | 81 | 129 | 274 |
 | input cascode gate filter (XRICF) | 231 | 161 | 228 | 349 |
 | bottom booster reference filter (XRBF) | 63 | 46 | 86 | 113 |
-| top booster | 565 | 425 | 656 | 938 |
-| bottom booster | 654 | 576 | 1040 | 907 |
-| bias mirrors and reference resistors | 409 | 342 | 567 | 579 |
+| top booster | 564 | 424 | 655 | 936 |
+| bottom booster | 652 | 575 | 1038 | 905 |
+| bias mirrors and reference resistors | 408 | 341 | 566 | 579 |
 | injector vss switch (XMSG) | 84 | 87 | 105 | 91 |
-| injector vpre switch (XMSPN, XMSPP) | 138 | 182 | 210 | 124 |
-| injector vtest switch (XMSTN, XMSTP) | <1 | <1 | 1 | 2 |
-| injector gate logic and delays | 1 | 1 | 1 | 1 |
-| DAC top switch | 806 | 981 | 1079 | 760 |
-| sampling gate | 576 | 506 | 639 | 615 |
+| injector vpre switch (XMSPN, XMSPP) | 138 | 182 | 209 | 124 |
+| injector vtest switch (XMSTN, XMSTP) | <1 | <1 | 1 | 3 |
+| injector gate logic and delays | 1 | 1 | 2 | 2 |
+| DAC top switch | 888 | 1022 | 1122 | 853 |
+| sampling gate | 615 | 521 | 656 | 663 |
 | reset switch's slow noise | 399 | 443 | 509 | 374 |
-| comparator | 1615 | 1360 | 1748 | 1901 |
-| other devices | 776 | 642 | 761 | 856 |
-| total | 3460 | 3195 | 3902 | 3984 |
+| comparator and DAC switches at the decisions | 1708 | 1439 | 1872 | 2022 |
+| vcm pin | 446 | 397 | 476 | 485 |
+| vrefp pin | 11 | 9 | 12 | 12 |
+| vrefn pin | 330 | 287 | 354 | 360 |
+| vpre pin | 44 | 46 | 48 | 41 |
+| vtest pin | <1 | <1 | <1 | <1 |
+| other devices | 579 | 501 | 616 | 652 |
+| total | 3535 | 3255 | 3992 | 4074 |
 
-The rows add in quadrature to the bench's total. The other devices row is
-the rest of it, and a copy of the deck that printed every noise part at
-typical put most of that in the bench's 10 ohm vcm source during
-amplification (about 750 e), the DAC's bottom-plate switches (about 500 e)
-and the 55 mOhm series resistor of the kit's cap_cmim model (about 200 e, at
-reset). The transistors' gate-resistance and junction parts, which the rows
-leave out, are there too, and add about 3 e to the input device.
+The rows add in quadrature to the bench's total, and the other devices row
+is the rest of it. An earlier copy of the deck (at 501c233) that printed
+every noise part at typical put most of that rest in the DAC's bottom-plate
+switches during amplification (about 500 e) and the 55 mOhm series resistor
+of the kit's cap_cmim model (about 200 e, at reset), beside the vcm source,
+which has a row of its own now. The transistors' gate-resistance and
+junction parts, which the rows leave out, are there too, and add about 3 e
+to the input device.
 
 ### Power by block
 
@@ -196,19 +224,19 @@ leave out, are there too, and add about 3 e to the input device.
 | CSA (vdda and its reset driver) | 1.881 |
 | comparator | 0.269 |
 | logic (160 kit cells) | 0.105 |
-| DAC drivers | 0.029 |
+| DAC drivers | 0.033 |
 | references and level pins | 0.008 |
 | sampling gate | 0.003 |
 | injector | 0.002 |
-| total | 2.298 |
+| total | 2.302 |
 
 The power bench measures each block through its own supply ammeter, at
 typical over one converting cycle.
 
 ### Channel at typical
 
-At typical the channel bench converted 0 pC for the trim (code 85), then
-gave codes 858, 33, 444, 1023 and 33 for 4, 0, 2, 6 and 0 pC, plotted below
+At typical the channel bench converted 0 pC for the trim (code 80), then
+gave codes 859, 33, 445, 1023 and 32 for 4, 0, 2, 6 and 0 pC, plotted below
 by tools/plot_channel.py from the same run's waveforms. The trim moved vpre
 so that the pedestal landed on code 33.
 
@@ -216,21 +244,18 @@ so that the pedestal landed on code 33.
 
 ### Run time
 
-The run took 151 minutes on two cores (2:30:57) and 283 CPU-minutes in all.
-ngspice's analysis time and the command benches' CPU time
-(tools/cpu_time.py) came to 280 minutes: inject's 34 runs 124, agree 46,
-dnl's 60 runs (30 of them the planted DAC fault) 32, channel 29, linearity
-26, and the rest under 7 each. The adc bench no longer runs in CI, since
-the linearity bench's converter run converts its inputs. The same decks ran
-10 to 15 % slower than in the run at 1000bfa (inject 124 against 111
-minutes), which took 47.2 minutes on 8 cores and 291 CPU-minutes, so the
-changes of this pass (the adc bench and about a third of each dnl run) are
-masked by the machine's speed. The run misses the 100 minutes on two cores
-and the 180 CPU-minutes asked of CI (ci_time in signoff/pending,
-doc/failures.rst, CI time), and on a two-core CI machine it would not end
-within CI's 120 minutes. doc/run_time.rst shows where the time goes, and
-measures one more saving that is not taken yet: no conversion of the
-meaningless sample after rst_n, about a fifth of inject.
+The run took 66.8 minutes on 8 cores and 447 CPU-minutes in all. ngspice's
+analysis time and the command benches' CPU time (tools/cpu_time.py) came to
+444 minutes: inject's 34 runs 267, agree 52, channel 37, dnl's 60 runs (30
+of them the planted DAC fault) 35, linearity 28, and the rest under 8 each.
+inject now trims and converts two pairs of cycles, 1.675 us instead of
+0.75 us, which doubled its share. No two-core run was made of this commit.
+At 447 CPU-minutes it can't take less than 224 minutes on two cores, so it
+misses the 100 minutes on two cores and the 180 CPU-minutes asked of CI
+(ci_time in signoff/pending, doc/failures.rst, CI time), and on a two-core
+CI machine it would not end within CI's 120 minutes. doc/run_time.rst shows
+where the time goes, and measures one more saving that is not taken yet: no
+conversion of the meaningless sample after rst_n.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in [signoff/pending](signoff/pending), which CI prints.
@@ -289,16 +314,17 @@ minutes on an 8-core machine that other simulations were sharing. While it
 runs, it prints a line for each code that the logic puts out, with its
 simulated time, and the trim's code and vpre after the 0 pC cycle. The first
 code, at 117.6 ns, comes from the partial cycle after reset and is not valid.
-The codes after it are these:
+The codes after it are those of the channel bench at typical in the CI run
+of the Results (the run times above are of the demo on an earlier commit):
 
 | Cycle | Charge | Code |
 |---|---|---|
-| 0 (trim) | 0 pC | 85 |
-| 1 | 4 pC | 858 |
+| 0 (trim) | 0 pC | 80 |
+| 1 | 4 pC | 859 |
 | 2 | 0 pC | 33 |
-| 3 | 2 pC | 444 |
+| 3 | 2 pC | 445 |
 | 4 | 6 pC | 1023 |
-| 5 | 0 pC | 33 |
+| 5 | 0 pC | 32 |
 
 ## Repository
 

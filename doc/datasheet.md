@@ -20,12 +20,12 @@ temperature moves by more than 5 degrees (see Pedestal trim and drift).
 | Input range | 0 to 4 pC, detector capacitance 40 pF | |
 | Resolution | 10 bits, pedestal at code 32 after the trim | |
 | Nominal gain | 1024 / (CF (vrefp - vrefn)) = 206.9 codes per pC | |
-| Gain error | -0.30 % at typical, -9.6 % to +10.6 % over the corners (MIM spread) | CI |
+| Gain error | -0.18 % at typical, -9.4 % to +10.9 % over the corners (MIM spread) | CI |
 | Conversion rate | one code every 308 ns (32 clk periods of 9.625 ns) | |
 | Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
-| ENC | 3209 to 3995 e rms over the corners (.noise estimate, weighted as in doc/architecture.rst, Noise budget) | CI |
+| ENC | 3269 to 4085 e rms over the corners (.noise estimate, weighted as in doc/architecture.rst, Noise budget); above the 4000 e limit at slow_hot and fast_hot | CI |
 | Power | 2.30 mW at typical while converting | CI |
-| Linearity | DNL above -0.32 LSB in 30 mismatch samples, INL within 1.13 LSB (model) | CI |
+| Linearity | DNL above -0.26 LSB in 30 mismatch samples, INL within 0.56 LSB (model) | CI |
 | Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
 
 ## Pins
@@ -72,11 +72,11 @@ run).
 | CSA (vdda and its reset driver) | 1.881 |
 | comparator | 0.269 |
 | logic (160 kit cells) | 0.105 |
-| DAC drivers | 0.029 |
+| DAC drivers | 0.033 |
 | references and level pins | 0.008 |
 | sampling gate | 0.003 |
 | injector | 0.002 |
-| total | 2.298 |
+| total | 2.302 |
 
 ## Timing
 
@@ -130,36 +130,32 @@ The benches drive vrefp, vrefn, vcm and vpre from ideal sources behind
 sync and test come through 50 ohm with 0.1 ns edges.
 
 Inside puma_dac, vrefp and vrefn each pass a 2.0 ohm rsil resistor onto
-about 22 pF of MIM decoupling. vcm has no decoupling of its own. The
-comparator's kickback returns through the plates and the references, and
-with 2.4 pF of decoupling it moved low codes against middle ones by about
-2 LSB at fast_hot. The 22 pF holds that within the inject row. Each strobe
-also draws 0.34 to 0.45 pC from vcm into the comparator's input pair, which
-the 10 ohm source supplies.
+about 66 pF of MIM decoupling, and vcm carries 104 pF of MIM at the pin. The
+comparator decides the top plate against vcm, so the noise of vcm's source
+at each decision reaches one input alone, and the references' noise reaches
+the other through the plates. The decoupling filters both below the
+comparator's integration window. The comparator's kickback also returns
+through the plates and the references, and moves low codes against middle
+ones. Each strobe draws 0.34 to 0.45 pC from vcm into the comparator's
+input pair, which vcm's decoupling supplies.
 
 A test chip that bonds vrefp, vrefn and vcm through a package (0.5 ohm,
-2 nH and 1 pF at the pin) needs a network of its own beside the macro,
-because capacitance behind the bond can't deliver a strobe's charge in
-time. The bare package moved every ADC code by +24 to +25 LSB at slow_cold
-and +63 to +64 LSB at fast_hot. With the network below the codes lie within
-+1 (slow_cold) and -3 to -2 LSB (fast_hot) of the 10 ohm runs, an offset
-common to all codes that the pedestal trim absorbs (`make package`,
-doc/runs_outside_ci.rst).
-
-| Pin | Test chip network beside the macro |
-|---|---|
-| vrefp, vrefn | 10 ohm in series (rsil 3 um by 3 um), which damps the bond against the macro's 22 pF |
-| vcm | 118 pF of MIM (78,400 um2) to vss behind 1.0 ohm, at the pin |
-
-The network stays out of the macro. Inside puma_dac it left enc at
-fast_hot 0.03 e under its limit, and the ASIC's buffer holds vcm for every
-channel.
+2 nH and 1 pF at the pin) needs no network of its own with this macro. The
+vcm decoupling inside puma_dac supplies each strobe's charge, which the bond
+can't deliver in time, and the bare package moved the ADC codes by +1 to +2
+LSB against the 10 ohm runs at slow_cold and fast_hot, an offset common to
+all codes that the pedestal trim absorbs (`make package` on the netlists of
+3a5bd35, doc/runs_outside_ci.rst). Before the macro carried that
+decoupling, the bare package moved every code by +24 to +64 LSB, and a test
+chip network of 118 pF on vcm and 10 ohm in series with each reference was
+sized for it. With the present macro that network gave +1 to +3 LSB, no
+better than the bare package.
 
 ## Specification
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2c14b28, see Runs).
+in the CI run (`bash .ci/run` on a fresh clone of commit 3a5bd35 on 8 cores, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -171,21 +167,21 @@ in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2c14b28,
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| enc | at most 4000 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | met |
-| enc_stretch | at most 2500 e | 3475 | 3209 | 3920 | 3995 | extracted, .noise estimate | missed (stretch) |
-| settle | at most 0.5 LSB | 0.036 | 0.015 | 0.037 | 0.088 | extracted | met |
-| inject | within 3 LSB | -1.62 | -0.62 | -1.62 | -2.62 | extracted | met |
-| inject_mismatch | within 3 LSB, 30 samples | -1.62 in every sample | | | | extracted | met |
-| dnl | above -0.9 LSB, 30 samples | | -0.313 (sample 9) | | | model | met |
-| inl | within 1.5 LSB | 0.647 | 0.256 | 0.506 | 1.130 | model with the transistor converter's error | met |
+| enc | at most 4000 e | 3549 | 3269 | 4008 | 4085 | extracted, .noise estimate | missed, pending |
+| enc_stretch | at most 2500 e | 3549 | 3269 | 4008 | 4085 | extracted, .noise estimate | missed (stretch) |
+| settle | at most 0.5 LSB | 0.036 | 0.008 | 0.037 | 0.088 | extracted | met |
+| inject | within 3 LSB | -0.62 | -0.62 | -0.62 | -0.62 | extracted | met |
+| inject_mismatch | within 3 LSB, 30 samples | -1.62 (samples 20 and 23), -0.62 in the others | | | | extracted | met |
+| dnl | above -0.9 LSB, 30 samples | | -0.250 (sample 9) | | | model | met |
+| inl | within 1.5 LSB | 0.405 | 0.207 | 0.183 | 0.552 | model with the transistor converter's error | met |
 | power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | met |
 | power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | missed (stretch) |
-| model_agreement | within 2 LSB | 0 | 0 | 0 | -1 | model against extracted | met |
-| channel_typical | within 2 % | -0.30 % | | | | extracted | met |
-| channel | within 15 % | -0.30 % | -9.36 % | -9.60 % | +10.58 % | extracted | met |
+| model_agreement | within 2 LSB | 0 | 0 | 0 | +1 | model against extracted | met |
+| channel_typical | within 2 % | -0.18 % | | | | extracted | met |
+| channel | within 15 % | -0.18 % | -9.24 % | -9.36 % | +10.94 % | extracted | met |
 | stability | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
 | stability (puma_csa) | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
-| sample_settle | at most 0.5 LSB | 0.004 | 0.128 | 0.074 | 0.039 | schematic | met |
+| sample_settle | at most 0.5 LSB | 0.005 | 0.148 | 0.087 | 0.039 | schematic | met |
 | logic_bench | 0 failures | 0 | | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | | RTL | met |
 | flow_routing | 0 violations | 0 | | | | flow | met |
@@ -193,7 +189,7 @@ in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 2c14b28,
 | flow_hold | slack at least 0 ns | 0.023 (fast) | | | | flow | met |
 | adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic, the linearity bench's converter run | open |
 | channel_order (own) | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| channel_memory (own) | at most 0.5 LSB | 0.037 | 0.035 | 0.082 | 0.202 | extracted | met |
+| channel_memory (own) | at most 0.5 LSB | 0.037 | 0.033 | 0.078 | 0.232 | extracted | met |
 
 An empty cell is a corner at which the row is not judged. dnl is judged at
 slow_cold alone, power and channel_typical at typical alone, and the logic
@@ -201,26 +197,31 @@ and flow rows once, with no corner. The flow times the routed logic itself
 at the kit's slow (1.08 V, 125 C) and fast Liberty with a 5 % derate.
 
 The model and the transistors agree within 1 code at 2 pC at every corner
-(444 and 444, 407 and 407, 406 and 406, 488 and 489 at typical, slow_cold,
+(445 and 445, 407 and 407, 407 and 407, 491 and 490 at typical, slow_cold,
 slow_hot and fast_hot). The agree bench also converts 0 and 4 pC on both. At
-0 pC the model gives 33 at typical and 32 elsewhere, the transistors 33 at
-every corner, since their trim moves the start level by whole codes and
-keeps the place within its code that the first sample had. At 4 pC the
-model and the transistors gave 858 and 858, 782 and 783, 781 and 781, and
-948 and 948.
+0 pC both give 32 at every corner but slow_hot, where the transistors give
+33, since their trim moves the start level by whole codes and keeps the
+place within its code that the first sample had. At 4 pC the model and the
+transistors gave 859 and 859, 783 and 783, 783 and 783, and 951 and 950.
 
 What is unmet or not measured:
 
-- The stretch rows are missed. ENC is 3995 e at fast_hot against 2500 e, and
+- enc is missed at slow_hot (4008 e) and fast_hot (4085 e) against 4000 e,
+  after three recorded attempts, and stands in signoff/pending. The
+  comparator's input pair alone gives about 1900 e at fast_hot, and a
+  quieter pair with larger integration capacitors decides too slowly at
+  slow_cold for the SAR loop (doc/failures.rst, Channel noise with the pins
+  counted). ENC is an estimate from .noise runs at the reset,
+  amplification and comparator operating points, because ngspice has no
+  periodic noise analysis.
+- The stretch rows are missed. ENC is 4085 e at fast_hot against 2500 e, and
   power is 2.30 mW against 1.2 mW.
-- adc_code_errors is open after four recorded attempts. Every code reads 12
-  (slow_hot) to 27 (fast_hot) LSB high from the comparator's kickback offset
+- adc_code_errors is open after four recorded attempts. Every code reads 10
+  (slow_hot) to 21 (fast_hot) LSB high from the comparator's kickback offset
   in the converter. In the channel the pedestal trim absorbs that offset, and
-  the code-dependent part left is under 1 LSB between codes 256 and 768.
-- The inl row keeps 25 % at fast_hot. The transistor converter reads 26.5
-  to 28.5 LSB high there, most at the ends of the range, and the model's
-  table has that error to the nearest half LSB. The dnl bench leaves the
-  converter's error out.
+  the code-dependent part left rises by 0.5 to 3 LSB from code 32 to code
+  992.
+- The dnl bench leaves the converter's error out (signoff/pending).
 - The benches delay every control of the logic by 0.45 ns from the clk pin,
   while the routed logic puts them out up to 1.0 ns after the pin at the
   slow corner and needs cmp about 0.75 ns ahead of the edge. channel, adc
@@ -228,13 +229,12 @@ What is unmet or not measured:
   slow_hot, and a gate-level simulation of the routed netlist with its SDF
   found no glitch on csa_rst, dac_trk or cmp_strobe at slow or fast, with
   0.15 ns of margin at the closest gate (doc/runs_outside_ci.rst). Both
-  run outside CI.
-- enc keeps only 5 e of margin at fast_hot and 80 e at slow_hot. ENC is an
-  estimate from .noise runs at the reset, amplification and comparator
-  operating points, because ngspice has no periodic noise analysis.
-- The comparator's offset (about +5 mV at typical and slow_cold, -5 mV at
-  fast_hot, and up to 10.9 mV at the capacitor crossings) has no row, because
-  the pedestal trim absorbs it.
+  run outside CI, on an earlier macro and inject bench.
+- The comparator's offset has no row, because the pedestal trim absorbs it.
+  The comparator bench (`signoff sim signoff/puma.toml comparator` on the
+  netlists of 3a5bd35, outside CI) gives +6.1, +4.5, +3.3 and -0.1 mV at
+  typical, slow_cold, slow_hot and fast_hot, with the DAC's vcm decoupling
+  on its reference input.
 - The merged extracted core writes each group of fingers as one device with
   m, which keeps Magic's capacitances but draws the kit's length offset once
   for the group, so the mismatch samples overstate the input device's
@@ -243,25 +243,29 @@ What is unmet or not measured:
 ## Noise by share
 
 The enc bench gives the input-referred noise of each share, in electrons rms,
-and the comparator in uV at its own input too. The shares add in quadrature.
-The drawn CSA core loses its device names in the extracted netlist, so only
-the schematic blocks' switches are listed. `make noise-table` lists every
-device of the core and the injector on the schematic, and its table is in
-the README (Noise by device).
+and the noise at the decisions in uV at the comparator's input too. The
+shares add in quadrature. At the decisions the comparator's input pair sees
+vcm behind its 10 ohm on one input and, on the other, the open top plate of
+the DAC at the pedestal code, with the DAC's switches and vrefp and vrefn
+behind 10 ohm each. The drawn CSA core loses its device names in the
+extracted netlist, so only the schematic blocks' switches and the pins are
+listed. `make noise-table` lists every device of the core and the injector
+on the schematic, and its table is in the README (Noise by device).
 
 | Share | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | charge frozen at reset release | 1932 | 1753 | 2143 | 2307 |
-| amplification, sampled on the DAC | 2361 | 2276 | 2732 | 2624 |
-| of which the DAC top switch | 806 | 981 | 1079 | 761 |
-| of which the sampling gate | 577 | 507 | 640 | 616 |
+| amplification, sampled on the DAC | 2355 | 2272 | 2727 | 2617 |
+| of which the DAC top switch | 888 | 1022 | 1123 | 854 |
+| of which the sampling gate | 616 | 521 | 657 | 664 |
 | reset switch's slow noise | 399 | 443 | 509 | 374 |
-| comparator | 1615 (24.6 uV) | 1360 (19.1 uV) | 1748 (24.6 uV) | 1901 (31.6 uV) |
-| total | 3475 | 3209 | 3920 | 3995 |
+| comparator and DAC switches at the decisions | 1708 (26.0 uV) | 1439 (20.3 uV) | 1871 (26.3 uV) | 2022 (33.6 uV) |
+| vcm, vrefp and vrefn at the decisions | 489 | 427 | 526 | 539 |
+| total | 3549 | 3269 | 4008 | 4085 |
 
-These are the figures of the CI run, and the runs at ed6f2dd, 0e9d8f7 and
-5d8426b gave the same ones. The comparator's share is bought with its decision time, 3.4 ns
-at slow_cold, which leaves the SAR loop about 0.46 ns before the setup time
+These are the figures of the CI run. The comparator's share is bought with
+its decision time, 3.4 ns at slow_cold at 0.25 LSB (comparator bench,
+outside CI), which leaves the SAR loop about 0.46 ns before the setup time
 of the next clk edge.
 
 ![ENC by corner and share](enc_corners.png)
@@ -270,29 +274,29 @@ of the next clk edge.
 
 The linearity bench ramps the charge in steps of 1/32 LSB through the model
 and finds the first charge of every code. At typical 0 pC converts to code
-32 after the model's own trim and 4 pC to code 857. INL against the best
-straight line is at most 0.65, 0.26, 0.51 and 1.13 LSB at typical,
+32 after the model's own trim and 4 pC to code 859. INL against the best
+straight line is at most 0.40, 0.21, 0.18 and 0.55 LSB at typical,
 slow_cold, slow_hot and fast_hot (CI run). The model's CSA follows its
 open-loop curve from a dc sweep at each corner, and over 0 to 4 pC the
 output stays inside the range where the folded cascode keeps its gain, so
 the INL comes from the converter's error table: the transistor converter
-reads 20.5 to 22, 13.5 to 14, 12.5 to 13.5 and 26.5 to 28.5 LSB high over
-the range at the four corners, highest at the ends. Without that table the
-INL was 0.02 to 0.04 LSB (CI run at 5d8426b).
+reads 15.5 to 18, 11.5 to 12.5, 10 to 11 and 18 to 21 LSB high over the
+range at the four corners, highest at the top. Without that table the INL
+was 0.02 to 0.04 LSB (CI run at 5d8426b).
 
 ![Model transfer curve and INL at typical](transfer_inl.png)
 
 The dnl bench runs the same ramp in 30 mismatch samples at slow_cold, with
 the DAC's bit weights from transistor DAC benches that carry the kit's
 capacitor mismatch. The histogram holds the DNL of every code of the 30
-samples. Their lowest DNL is -0.313 LSB (sample 9), and 4 pC converts to
+samples. Their lowest DNL is -0.250 LSB (sample 9), and 4 pC converts to
 code 782 or 783 there, since CF is 9.92 pF at slow_cold. The ramp steps by
 1/32 LSB, so the DNL comes in steps of 1/32 LSB.
 
 ![DNL of every code of 30 mismatch samples at slow_cold](dnl_histogram.png)
 
 The whole channel on transistors at typical converted 0 pC for the trim
-(code 85), then 4, 0, 2, 6 and 0 pC to codes 858, 33, 444, 1023 and 33 (CI
+(code 80), then 4, 0, 2, 6 and 0 pC to codes 859, 33, 445, 1023 and 32 (CI
 run). 6 pC clips at 1023 as it should.
 
 ![CSA output and codes at typical](channel_typical.png)
@@ -303,8 +307,8 @@ The precharger starts every amplification below the CSA's reset level, and
 vpre sets how far below. The tester trims vpre per channel from the code of a
 0 pC cycle, because that code includes everything that sets the start level:
 the CSA's reset level, the charge that the reset switch leaves on the input,
-the detector capacitance and the converter's own offset. The trimmed values
-recorded so far lie between 0.24 V (fast_hot) and 0.45 V (typical).
+the detector capacitance and the converter's own offset. In the CI run the
+trimmed values lie between 0.164 V (fast_hot) and 0.534 V (slow_cold).
 
 With vpre kept, the pedestal falls as the chip warms, by 0.742 mV or 1.38
 codes per degree at typical (drift runs of doc/runs_outside_ci.rst, spice/ of
@@ -336,12 +340,15 @@ code while valid is high, and can measure the pad voltage
    take DNL and INL from the code histogram.
 
 On the model (the linearity bench of the CI run) the whole procedure takes
-5.05 ms of conversion per channel. The pedestal landed on 32 or 33, the
-gain was 826 to 828 LSB per V (-0.15 % to +0.09 % from the
-capacitor-ratio ideal), and the code density gave a lowest DNL of -0.042
-to -0.043 LSB and an INL of 0.29 to 0.90 LSB (doc/tester_procedure.rst). On
-transistors the inject row holds the half-scale test code within 3 LSB of
-the ideal at every corner and in 30 mismatch samples at typical.
+5.05 ms of conversion per channel. The pedestal landed on 32, the gain was
+826 to 830 LSB per V (-0.15 % to +0.33 % from the capacitor-ratio ideal),
+and the code density gave a lowest DNL of -0.040 to -0.042 LSB and an INL
+of 0.20 to 0.51 LSB (doc/tester_procedure.rst). On transistors, with the
+pedestal trimmed and at two start levels half an LSB apart, the half-scale
+test code minus the zero code lies 0.62 LSB below the ideal at every
+corner and at most 1.62 LSB below it in 30 mismatch samples at typical (CI
+run), and at most 1.62 LSB below it at the nine crossings of
+`make inject-crossings`.
 
 ## Real-number model
 
@@ -406,11 +413,12 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `taskset -c 0,1 bash .ci/run` on a fresh clone, on two cores, 2026-12-23 | 2c14b28 | build/signoff/puma, build/signoff/puma_csa |
+| CI | `bash .ci/run` on a fresh clone, on 8 cores, 2026-12-23 | 3a5bd35 | build/signoff/puma, build/signoff/puma_csa |
+| inject crossings | `make inject-crossings` (doc/runs_outside_ci.rst) | netlists of 3a5bd35 | build/outside_inject |
 | routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
 | gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
 | outside CI | `make crossings`, `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
-| package | `make package` (doc/runs_outside_ci.rst) | 95e1820, f7b9a67 | build/outside_package |
+| package | `make package` (doc/runs_outside_ci.rst) | 95e1820, f7b9a67, and the netlists of 3a5bd35 | build/outside_package |
 
 The plots come from the CI run's folder by
 
