@@ -160,10 +160,45 @@ Attempt 3: larger integration capacitors
   time at 0.25 LSB at slow_cold went from 3.40 to 3.94 ns, more than the
   0.46 ns that the SAR loop keeps there, so the change was left out.
 
-The design keeps attempts 1 and 2. The CI run at 3a5bd35 gave 3549, 3269,
-4008 and 4085 e. The row needs a comparator that is quieter at the same
-decision time at slow_cold (a preamplifier or a double-tail latch), and
-stands in signoff/pending until then.
+The design kept attempts 1 and 2, and the CI run at 3a5bd35 gave 3549, 3269,
+4008 and 4085 e.
+
+Attempt 4: wider pair, narrower tail
+  The pair's noise power goes as 1 / (gm/Id C dV) whatever its current, with
+  C and dV the integrating nodes' capacitance and swing. At fast_hot the 64
+  um tail switch let the pair draw 8.6 mA during the integration, far into
+  strong inversion. At slow_cold the pair itself limits the current, since
+  vcm leaves it little overdrive. A pair twice as wide (768/0.13 um) lowers
+  the current density at every corner and speeds the decision at slow_cold,
+  and a tail of 48 um instead of 64 um holds the density down at the fast
+  corners. The runs below are ``signoff sim signoff/puma.toml BENCH
+  --samples 0`` on scratch copies of 665fc0a with the change.
+
+  ==================  ==========  ====================  ===========================
+  Pair, tail (um)     Xck (um)    slow_cold decision    enc at slow_hot, fast_hot
+  ==================  ==========  ====================  ===========================
+  384, 64 (before)    9.5         3.41 ns               4008, 4085 e
+  576, 64             9.5         3.09 ns               3939, 4005 e
+  576, 32             9.5         3.87 ns               3880, 3937 e
+  768, 64             13.7        3.07 ns               3893, 3954 e
+  768, 48             13.7        3.36 ns               3872, 3928 e
+  768, 32             9.5         3.84 ns               3841, 3883 e
+  960, 64             15.3        3.06 ns               3859, 3914 e
+  ==================  ==========  ====================  ===========================
+
+  The 3.86 ns that the SAR loop leaves at slow_cold rules out a 32 um tail.
+  With 768 and 48 um, and the strobe's compensation capacitor scaled with
+  the pair and sized on the comparator bench as before (13.7 um), the
+  linearity bench's converter read every code 15 to 36.5 LSB high, and at
+  fast_hot the input at code 992 came out at 1023, so the model's inl there
+  was 3.21 LSB (limit 1.5). The kickback returns through the plates and the
+  references in the converter, which the comparator bench does not model,
+  so the capacitor is now sized in the converter: 14.5 um left the codes 4
+  to 25 LSB high, and 15.2 um leaves them -5.5 to +13 LSB off, with inl
+  within 0.48 LSB at every corner. With 15.2 um enc gave 3425, 3183, 3872
+  and 3931 e, the decision at slow_cold takes 3.42 ns, inject stays within
+  -0.62 to +0.38 LSB, and the channel's power rises from 2.302 to 2.352 mW.
+  The design keeps this attempt.
 
 Test injection at the trimmed pedestal
 --------------------------------------

@@ -4,9 +4,9 @@
 * A subcircuit of its own, so that the noise estimate can bias it at its
 * integration operating point.
 .subckt puma_comparator_input inp inn x1 x2 tail clk vss
-XMt tail clk vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=12.8p ad=12.8p ps=74.4u pd=74.4u  ; tail switch, 1.5 mA peak
-XM1 x1 inp tail vss sg13_lv_nmos w=384u l=0.13u ng=96 as=70p ad=70p ps=420u pd=420u  ; short for a higher threshold, wide for gm/Id near 10 at the integration point
-XM2 x2 inn tail vss sg13_lv_nmos w=384u l=0.13u ng=96 as=70p ad=70p ps=420u pd=420u  ; as M1
+XMt tail clk vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=9.6p ad=9.6p ps=55.8u pd=55.8u  ; narrow, so that at the fast corners the pair integrates at a lower current density
+XM1 x1 inp tail vss sg13_lv_nmos w=768u l=0.13u ng=192 as=140p ad=140p ps=840u pd=840u  ; short for a higher threshold, wide for a high gm/Id, which sets the input noise
+XM2 x2 inn tail vss sg13_lv_nmos w=768u l=0.13u ng=192 as=140p ad=140p ps=840u pd=840u  ; as M1
 .ends puma_comparator_input
 
 .subckt puma_comparator inp inn strobe q vdda vddd vss
@@ -41,7 +41,9 @@ Xc22 x2 vss cap_cmim w=26u l=26u
 * kickback compensation
 * Forming the channels of M1 and M2 draws charge from both inputs. inp is held by its source but
 * inn is the floating top plate, so the same charge is put back on inn from the rising clk.
-Xck clk inn cap_cmim w=9.5u l=9.5u  ; leaves +5 mV at typical and slow_cold, -5 mV at fast_hot
+* It is sized in the converter, where the kickback also returns through the plates and the
+* references, and not on the comparator bench, whose offset it leaves at -3 to -19 mV.
+Xck clk inn cap_cmim w=15.2u l=15.2u
 
 * set-reset latch, which holds the decision while the core is in reset
 Xi1 outm set vddd vss puma_inv wn=0.5u wp=1u  ; equal loads on both outputs
