@@ -16,6 +16,10 @@ rvtest vtest_source vtest 10
 
 cpad in 0 40p
 
+* rshunt puts 1 TOhm from every node to ground. Without it the time step collapsed at
+* vrefp in a bit trial of the last cycle of mismatch sample 13 at typical.
+.option rshunt=1e12
+
 xchannel in vpre vtest vrefp vrefn vcm ibias clk rst_n sync test
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd 0 puma_channel
 

@@ -200,6 +200,12 @@ Attempt 4: wider pair, narrower tail
   -0.62 to +0.38 LSB, and the channel's power rises from 2.302 to 2.352 mW.
   The design keeps this attempt.
 
+  The CI run of fce3d2f then voided inject_mismatch: in sample 13 at
+  typical, ngspice stopped on a time step of 6e-22 s at vrefp, 1.568 us
+  into the run (a bit trial of the last cycle), and the row had no value
+  for that sample. The same deck with rshunt=1e12, as settle has, runs
+  through and gives +0.38 LSB there, so bench/inject.sp now sets it.
+
 Test injection at the trimmed pedestal
 --------------------------------------
 
