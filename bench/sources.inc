@@ -33,12 +33,14 @@ vpad_n vrefn_pad vrefn 0
 .if (ref_package == 2)
 
 * test chip network
-* It was sized before puma_dac carried its own vcm decoupling, and the present macro
-* needs none of it (doc/runs_outside_ci.rst, Package on the references). Each
-* reference pin takes about 10 ohm in series, near sqrt(2 nH / 22 pF), which damped
-* the bond against the decoupling then inside puma_dac. vcm takes 118 pF of MIM
-* behind 1 ohm, because each strobe draws up to 0.45 pC from vcm that the bond can't
-* deliver in time, and the comparator sees vcm at the pin, so the resistor stays small.
+* It was sized before puma_dac carried its own vcm decoupling. With the present macro
+* the bare package leaves a shift of up to 3 codes that depends on the code, and this
+* network a shift common to all codes (doc/runs_outside_ci.rst, Package on the
+* references). Each reference pin takes about 10 ohm in series, near
+* sqrt(2 nH / 22 pF), which damped the bond against the decoupling then inside
+* puma_dac. vcm takes 118 pF of MIM behind 1 ohm, because each strobe draws up to
+* 0.89 pC from vcm that the bond can't deliver in time, and the comparator sees vcm at
+* the pin, so the resistor stays small.
 xchip_rp vrefp_pad vrefp 0 rsil w=3u l=3u  ; 10 ohm
 xchip_rn vrefn_pad vrefn 0 rsil w=3u l=3u  ; 10 ohm
 xchip_rc vcm vcm_decoupled 0 rsil w=16u l=1u  ; 1.0 ohm

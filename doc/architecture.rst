@@ -146,22 +146,27 @@ DAC
   reference, a trial settled to within 0.03 LSB at the strobe at slow_cold.
 
 Comparator
-  A StrongARM with 384/0.13 um inputs and 2 pF integration capacitors, a
-  reset tail, and a capacitor from the strobe that cancels most of the
-  kickback onto the floating top plate. The short inputs have a higher
-  threshold, so they integrate at a gm/Id of 11 to 19 instead of 7 to 12,
-  which lowers the input noise to 19 to 32 uV over the corners (enc bench).
-  The wider pair's kickback leaves an offset of about +5 mV at typical and
-  slow_cold and -5 mV at fast_hot, which the pedestal trim absorbs. It
-  resolves 0.25 LSB in 3.4 ns at slow_cold.
+  A StrongARM with 768/0.13 um inputs, a 48 um tail switch and 2 pF
+  integration capacitors, a reset tail, and a capacitor from the strobe that
+  cancels most of the kickback onto the floating top plate. Its input noise
+  power goes as 1 / (gm/Id C dV), with C and dV the integrating nodes'
+  capacitance and swing, so the pair is made to integrate at a low current
+  density. The short inputs have a higher threshold, the wide pair spreads
+  the current, and the narrow tail holds it down at the fast corners, where
+  vcm leaves the pair the most overdrive. The input noise is 16 to 26 uV
+  over the corners (enc bench). The strobe's capacitor is sized in the
+  converter, where the kickback returns through the plates and the
+  references, and leaves the codes -5.5 to +13 LSB off over the corners,
+  which the pedestal trim absorbs. The comparator resolves 0.25 LSB in 3.4
+  ns at slow_cold.
 
 Logic
   160 kit cells (37 flip-flops). At ss, 1.08 V and 85 C the cells put out
   their controls at most 0.45 ns after a clock edge and need cmp 0.5 ns before
   the rising edge. The d_cosim benches carry these worst delays at every
   corner, the strobe included, so the comparator is strobed about 5.3 ns
-  into a tick. It takes 3.4 ns at slow_cold (comparator bench), which leaves
-  about 0.46 ns before the setup time. The comparator bench prints the
+  into a tick. It takes 3.42 ns at slow_cold (comparator bench), which leaves
+  about 0.44 ns before the setup time. The comparator bench prints the
   decision time at every corner.
 
   The stock flow (flow/run.sh) places and routes the logic and times it at
@@ -187,30 +192,30 @@ high-pass at 1/(2 pi 150 ns), which stands for the noise that the reset level
 and the sample 150 ns later share, and the part of the reset switch's slow
 noise that it removes is added back as CF^2 kT R / 150 ns. The comparator acts
 at the decisions, so its input noise is referred to the sampled voltage
-through the top plate's attenuation (0.84 to 0.87) and to the input through
+through the top plate's attenuation (0.78 to 0.82) and to the input through
 CF. At the decisions its input pair sees what the channel's comparator sees:
 vcm behind its 10 ohm source on one input, and on the other the open top
 plate of the DAC at the pedestal code, which carries the noise of the DAC's
 switches and of vrefp and vrefn behind 10 ohm each. The floating plate is
 held for that run through a noiseless resistor that gives the 101 ns from
 the sample to the last decision. The shares at the two worst corners, from
-the CI run of the README (commit 3a5bd35):
+the CI run of the README (commit fce3d2f):
 
 ==============================================  =========  =========
 Share (e rms)                                   slow_hot   fast_hot
 ==============================================  =========  =========
 Charge frozen at reset release                  2143       2307
-Amplification, sampled on the DAC               2727       2617
+Amplification, sampled on the DAC               2721       2612
 Reset switch's slow noise                       509        374
-Comparator and DAC switches at the decisions    1871       2022
-vcm, vrefp and vrefn at the decisions           526        539
-Total (limit 4000)                              4008       4085
+Comparator and DAC switches at the decisions    1565       1691
+vcm, vrefp and vrefn at the decisions           540        554
+Total (limit 4000)                              3872       3931
 ==============================================  =========  =========
 
-The budget is missed at both corners (signoff/pending). The comparator's
-input pair alone carries about 1900 e at fast_hot, and the CSA's three
-shares 3508 e, so the row needs a quieter comparator at the same decision
-time at slow_cold.
+The budget holds at every corner, with 69 e to spare at fast_hot. The
+CSA's three shares come to about 3500 e at both corners, which leaves the
+comparator and the pins at the decisions about 1900 e together. They take
+1780 e at fast_hot.
 
 Figures moved from the plan
 ---------------------------
@@ -219,8 +224,8 @@ Figures moved from the plan
 Figure                 Plan          Now         Reason
 =====================  ============  ==========  ==============================================
 CSA and bias power     1.66 mW       1.89 mW     gain boosters and filtered references
-Comparator power       0.10 mW       0.269 mW    noise needs 2 pF and a wide input pair
-Noise at a decision    30 uV         21-35 uV    .noise estimate in the enc bench, pins and DAC switches included
+Comparator power       0.10 mW       0.319 mW    noise needs 2 pF and a wide input pair
+Noise at a decision    30 uV         17-28 uV    .noise estimate in the enc bench, pins and DAC switches included
 CSA output load        16 pF         20 pF       channel noise with the comparator counted
 Input device           (not set)     600/0.13    gm for the noise of all three sources
 Reference decoupling   (not set)     66 pF       kickback's return and the references' noise

@@ -358,9 +358,9 @@ findings on the documents and on inject.
      - high
      - enc counts vcm, vrefp, vrefn, vpre, vtest and the DAC's switches
        behind their stated sources, each pin's share printed; puma_dac
-       decouples vcm and the references.
-     - enc at every corner: 4085 e at fast_hot, 4008 e at slow_hot, missed
-       (signoff/pending).
+       decouples vcm and the references, and the comparator's pair
+       integrates at a lower current density (768/0.13 um, 48 um tail).
+     - enc at every corner: 3931 e at fast_hot, met.
    * - M2
      - The sampled charge leaves out the top plate's parasitic, about 10 %
        on the top switch's share.
@@ -374,7 +374,8 @@ findings on the documents and on inject.
      - Open. The comparator's input is redesigned so that kickback and
        vcm's noise are common to both inputs.
      - adc_code_errors (signoff/pending), counted by the linearity bench's
-       converter run at every corner: 6 wrong codes at every corner.
+       converter run at every corner: 6, 5, 6 and 6 wrong codes at typical,
+       slow_cold, slow_hot and fast_hot.
    * - M4
      - The converter's error jumps near the carries, and nothing measures
        the code widths there, since dnl leaves the converter out.
@@ -457,7 +458,7 @@ findings on the documents and on inject.
      - make noise-table lists every transistor and resistor of the core
        and the injector (tools/noise_table.py fails on any device left
        out).
-     - README, Noise by device: the run on the netlists of 3a5bd35, on the
+     - README, Noise by device: the run on the netlists of fce3d2f, on the
        schematic.
    * - N3
      - make demo printed nothing for 7 of its 7.5 minutes, and a wrong

@@ -719,6 +719,26 @@ limit. The sampled levels move by under 50 uV (0.1 LSB), so again the
 conversion carries the numerical error. The mismatch samples and the slow
 corners were not run at tighter settings.
 
+The same comparison was made again on the tree of fce3d2f, with the
+comparator's 768/0.13 um pair, with reltol of 1e-4 and the 0.1 ns step
+limit in copies of signoff/puma.toml and bench/inject.sp. The CI rows come from a scratch run of that tree at CI's
+settings, whose codes equal those of the CI run at fce3d2f, before
+bench/inject.sp took rshunt. The runs were made beside other simulations,
+so their CPU times are left out.
+
+========  ============  =====================  ==========================  =========
+Corner    Settings      Codes                  Sampled levels (V)          error_lsb
+========  ============  =====================  ==========================  =========
+typical   CI            69; 32, 446; 32, 446   0.26516, 0.48677, 0.26491   +0.38
+typical   tighter       69; 32, 446; 32, 445   0.26512, 0.48675, 0.26486   -0.62
+fast_hot  CI            78; 32, 445; 31, 444   0.26279, 0.48415, 0.26252   -0.62
+fast_hot  tighter       78; 32, 445; 31, 445   0.26277, 0.48413, 0.26249   -0.62
+========  ============  =====================  ==========================  =========
+
+Again one half-scale code moves by one at each corner and the sampled
+levels by under 50 uV, and both figures stay at least 2.38 LSB inside the
+limit.
+
 A conversion only for a valid sample
 ------------------------------------
 

@@ -10,11 +10,12 @@ target, and each set below names the commands that made its figures.
 Unless its section says otherwise, every run was made on 2026-12-22 between
 04:32 and 05:35 UTC with ``--samples 0``, on spice/ as committed in 5b4cb42,
 with puma_csa_core and puma_injector extracted from the drawn cells in
-build/layout and the other blocks as schematics. The settle runs at the
-crossings, the package, routed-delay and gate-level runs were made later,
-on the spice/ of ed6f2dd. puma_dac has changed since (decoupling on vcm and
-the references and wider vrefn switches, 3a5bd35), and of these runs only
-Inject at the crossings was made on it.
+build/layout and the other blocks as schematics. The routed-delay and
+gate-level runs were made later, on the spice/ of ed6f2dd. puma_dac
+(decoupling on vcm and the references and wider vrefn switches, 3a5bd35)
+and the comparator (a wider pair and a narrower tail, fce3d2f) have changed
+since. The crossings, Inject at the crossings and the last package runs
+were made again on the tree of fce3d2f.
 
 Crossings
 ---------
@@ -32,9 +33,10 @@ fast_slow_caps  ff       1.32 V  85 C   wcs
 
 ``make crossings`` runs the shortest bench of each block at each of them and
 the channel at slow_fast_caps, where the low MIM values give the most codes
-per pC. The block runs were made one after another and the channel run beside
-them, with these commands (the target now runs them on a copy of
-bench/crossings.toml, which differs for settle only, as described below)::
+per pC. ``make crossings`` ran on 2026-12-24 from 02:39 to 02:54 UTC on a
+copy of the tree of fce3d2f, beside other simulations. It runs the blocks
+one after another and then the channel, on a copy of bench/crossings.toml
+that differs for settle only, as described below::
 
   signoff sim bench/crossings.toml BENCH --samples 0 --corner CORNER --out build/outside_crossings/BENCH-CORNER
   signoff sim bench/crossings.toml channel --samples 0 --corner slow_fast_caps --out build/outside_crossings/channel
@@ -60,37 +62,37 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - slow_cold_high
-     - error_lsb 0.0153
+     - error_lsb 0.0073
      - at most 0.5 LSB
      - met
    * - sample
      - slow_cold_high
-     - error_lsb 0.0076, ron_max_ohm 55.8
+     - error_lsb 0.0125, ron_max_ohm 55.8
      - at most 0.5 LSB
      - met
    * - comparator
      - slow_cold_high
-     - delay_ns 2.60, offset_mv 3.89, power_uw 559
+     - delay_ns 2.54, offset_mv -8.17, power_uw 657
      - delay at most 3.86 ns
      - met
    * - stability
      - fast_hot_low
-     - pm_deg 63.1 (reset 63.1, amplification 88.2)
+     - pm_deg 62.2 (reset 62.2, amplification 88.5)
      - at least 60 deg
      - met
    * - settle
      - fast_hot_low
-     - error_lsb 0.166 (v150 0.77153 V, vfinal 0.77162 V), error_zero_lsb 0.0032
+     - error_lsb 0.157 (v150 0.77135 V, vfinal 0.77144 V), error_zero_lsb 0.0034
      - at most 0.5 LSB
      - met
    * - sample
      - fast_hot_low
-     - error_lsb 0.0123, ron_max_ohm 51.4
+     - error_lsb 0.0130, ron_max_ohm 51.4
      - at most 0.5 LSB
      - met
    * - comparator
      - fast_hot_low
-     - delay_ns 1.16, offset_mv 2.55, power_uw 331
+     - delay_ns 1.32, offset_mv -3.32, power_uw 397
      - delay at most 3.86 ns
      - met
    * - stability
@@ -100,17 +102,17 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - slow_fast_caps
-     - error_lsb 0.0417
+     - error_lsb 0.0324
      - at most 0.5 LSB
      - met
    * - sample
      - slow_fast_caps
-     - error_lsb 0.0358, ron_max_ohm 169.9
+     - error_lsb 0.0426, ron_max_ohm 169.9
      - at most 0.5 LSB
      - met
    * - comparator
      - slow_fast_caps
-     - delay_ns 3.05, offset_mv 10.85, power_uw 325
+     - delay_ns 3.10, offset_mv 7.23, power_uw 388
      - delay at most 3.86 ns
      - met
    * - stability
@@ -120,40 +122,33 @@ because the pedestal trim absorbs it.
      - met
    * - settle
      - fast_slow_caps
-     - error_lsb 0.0397
+     - error_lsb 0.0400
      - at most 0.5 LSB
      - met
    * - sample
      - fast_slow_caps
-     - error_lsb 0.0402, ron_max_ohm 33.8
+     - error_lsb 0.0423, ron_max_ohm 33.8
      - at most 0.5 LSB
      - met
    * - comparator
      - fast_slow_caps
-     - delay_ns 1.04, offset_mv -10.83, power_uw 569
+     - delay_ns 1.17, offset_mv -31.01, power_uw 670
      - delay at most 3.86 ns
      - met
    * - channel
      - slow_fast_caps
-     - codes 91 (trim), 949 (4 pC), 33, 490 (2 pC), 1023 (6 pC), 33;
-       gain_error_pct 10.70, order_errors 0, memory_lsb 0.068
+     - codes 87 (trim), 951 (4 pC), 33, 491 (2 pC), 1023 (6 pC), 33;
+       gain_error_pct 10.94, order_errors 0, memory_lsb 0.069
      - 4 pC below code 1000; gain within 15 %
      - met
 
-The settle rows come from a later run, made on 2026-12-22 at 22:02 UTC at
-commit 1b658a2, with spice/ unchanged since ed6f2dd and the CSA core
-extracted with its fingers merged, as in CI. It used the deck copy that the
-target writes::
+At fast_hot_low the CSA comes within 0.157 LSB of its final value 150 ns
+after 4 pC, and a 0 pC cycle sits at 0.281 V, just above the start level of
+0.267 V. Its reset baseline is 0.30875 V, which is what the stability bench
+finds at this corner.
 
-  make build/outside_crossings/crossings.toml
-  signoff sim build/outside_crossings/crossings.toml settle --samples 0 --corner slow_cold_high,fast_hot_low,slow_fast_caps,fast_slow_caps -j 2 --out build/outside_crossings/settle
-
-The four corners took 3.0 CPU-minutes. At fast_hot_low the CSA comes within
-0.166 LSB of its final value 150 ns after 4 pC, and a 0 pC cycle sits at
-0.281 V, just above the start level of 0.267 V. Its reset baseline is
-0.30873 V, which is what the stability bench finds at this corner.
-
-The 11.69 LSB of the earlier run came from a false start, not from the CSA.
+An earlier run of the plain settle deck gave 11.69 LSB at fast_hot_low. That
+figure came from a false start, not from the CSA.
 Newton's first try does not find this deck's operating point at any of the
 eight corners. At six of them (all but fast_hot and fast_slow_caps) gmin
 stepping fails too, and source stepping then finds the point. Where ngspice
@@ -182,14 +177,17 @@ digit. An operating point that they can't find now voids the run. CI's deck
 is unchanged, and none of its four corners falls back to the transient
 operating point.
 
-The channel at slow_fast_caps converts 4 pC to code 949, 74 codes from full
+The channel at slow_fast_caps converts 4 pC to code 951, 72 codes from full
 scale, and keeps the channel, channel_order and channel_memory rows.
-``--corner`` also put channel_typical at this corner, where it reads 10.70 %
+``--corner`` also put channel_typical at this corner, where it reads 10.94 %
 against its 2 %. That row holds at typical only, because only typical has
 the drawn capacitor values, so this is no miss of the channel. The
-comparator's offset doubles at the two capacitor crossings (10.85 mV and
--10.83 mV, about 20 LSB). The channel's trim took it up at slow_fast_caps,
-where the pedestal landed on 33.
+comparator bench's offset is 7.2 mV at slow_fast_caps and -31.0 mV at
+fast_slow_caps, the latter close to the edge of the bench's search (plus or
+minus 32 mV). The kickback capacitor is sized in the converter, where the
+kickback also returns through the plates and the references, so the bench's
+offset is larger than the converter's. The channel's trim took it up at
+slow_fast_caps, where the pedestal landed on 33.
 
 Inject at the crossings
 -----------------------
@@ -202,28 +200,30 @@ passives, ff with bcs)::
 
   signoff sim bench/inject_crossings.toml inject --samples 0 --corner CROSSINGS -j 3
 
-The run was made on 2026-12-23 from 19:25 to 19:57 UTC on a copy of the
-working tree whose spice/, inject deck and signoff/puma.toml are those of
-3a5bd35, before that commit was made. The codes are the trim
-code, then the zero and half-scale codes at the trimmed start level and
-half an LSB lower.
+The run was made on 2026-12-24 from 02:29 to 02:52 UTC on a copy of the
+tree of fce3d2f, beside other simulations. The codes are the trim code,
+then the zero and half-scale codes at the trimmed start level and half an
+LSB lower.
 
 =================  =====================  =========
 Corner             Codes                  error_lsb
 =================  =====================  =========
-typical_low_cold   80; 33, 445; 32, 445   -1.62
-typical_low_hot    78; 32, 444; 32, 444   -1.62
-typical_high_cold  80; 32, 446; 32, 445   -0.62
-typical_high_hot   79; 32, 445; 31, 444   -0.62
-slow_high_cold     72; 32, 445; 31, 445   -0.62
-slow_high_hot      72; 32, 445; 31, 445   -0.62
-fast_low_cold      87; 33, 445; 32, 444   -1.62
-fast_low_hot       84; 32, 444; 31, 443   -1.62
-fast_high_cold     90; 32, 445; 32, 445   -0.62
+typical_low_cold   73; 32, 445; 32, 444   -1.62
+typical_low_hot    67; 32, 444; 32, 444   -1.62
+typical_high_cold  67; 32, 447; 32, 446   +1.38
+typical_high_hot   63; 31, 446; 31, 445   +1.38
+slow_high_cold     52; 32, 447; 32, 446   +1.38
+slow_high_hot      50; 32, 446; 31, 446   +1.38
+fast_low_cold      86; 32, 445; 32, 444   -1.62
+fast_low_hot       77; 33, 444; 32, 444   -2.62
+fast_high_cold     85; 32, 446; 31, 445   +0.38
 =================  =====================  =========
 
-With the locked corners (-0.62 LSB at each, CI run at 3a5bd35) the row holds
-at every crossing, with at least 1.38 LSB of margin.
+The row holds at every crossing, but at fast_low_hot with only 0.38 LSB of
+margin, where the trim left the pedestal on code 33 and the half-scale code
+came out at 444. On the comparator of 3a5bd35 (384/0.13 um pair, 64 um tail)
+the same crossings gave -1.62 to -0.62 LSB. Which part of the channel
+moves these codes by one was not traced.
 
 Pedestal drift
 --------------
@@ -447,21 +447,30 @@ bench does not reject such a start (signoff/pending, op_fallback).
 With the present macro
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make package`` ran again on 2026-12-23 from 22:18 to 22:39 UTC on the
-spice/ and bench/ of 3a5bd35, whose puma_dac carries 104 pF on vcm and
-66 pF on each reference. The expected codes are again 255, 256, 511, 512,
-767 and 768:
+``make package`` ran again on 2026-12-24 from 02:52 to 03:08 UTC on a copy
+of the tree of fce3d2f, beside other simulations. Its puma_dac carries
+104 pF on vcm and 66 pF on each reference, and its comparator the 768/0.13
+um pair. The expected codes are again 255, 256, 511, 512, 767 and 768:
 
 =========  ============================  ============================  ============================
 Corner     10 ohm (buffer)               Package (package)             Package and network (testchip)
 =========  ============================  ============================  ============================
-slow_cold  267, 267, 523, 523, 779, 780  268, 269, 524, 525, 781, 781  268, 269, 525, 525, 781, 781
-fast_hot   273, 274, 530, 531, 787, 788  275, 276, 532, 532, 788, 789  276, 277, 533, 533, 790, 790
+slow_cold  254, 254, 510, 511, 767, 767  255, 255, 514, 515, 771, 771  258, 258, 514, 515, 771, 771
+fast_hot   264, 265, 521, 522, 779, 779  267, 268, 524, 524, 781, 782  270, 270, 527, 528, 784, 785
 =========  ============================  ============================  ============================
 
-The bare package now moves the codes by +1 to +2 and the test chip's
-network by +1 to +3, so a bonded test chip needs no network beside this
-macro.
+The bare package moves the codes by +2 to +3 at fast_hot, but at slow_cold
+by +1 near code 256 and by +4 at the other four inputs, so 3 codes of its
+shift depend on the code. The test chip's network moves every code by +4
+(slow_cold) and +5 to +6 (fast_hot), a shift common to all codes that the
+pedestal trim absorbs. On the comparator of 3a5bd35, which drew half the
+charge from vcm at each strobe, the bare package moved the codes by +1 to
++2 and the network by +1 to +3. Each strobe of the present comparator draws
+0.67 pC (slow_cold) to 0.89 pC (fast_hot) from vcm into the gates of its
+input pair, against 0.34 to 0.45 pC before. These are the peaks of the
+integrated current of an ideal 0.55 V source on inp in a transient of the
+comparator alone, at an input 0.2 mV from balance (a scratch deck outside
+CI, not committed). A bonded test chip therefore keeps the network.
 
 Routed logic delays
 -------------------

@@ -61,8 +61,8 @@ The tester repeats steps 3 and 4 in these cases:
   so. One more correction from the pedestal removes it.
 
 A channel whose pedestal is still more than 2 codes from 32 after three
-corrections fails. The noise of one code is about 0.15 LSB rms (ENC of
-4085 e at fast_hot, the worst corner of the enc bench, where one LSB is
+corrections fails. The noise of one code is about 0.14 LSB rms (ENC of
+3931 e at fast_hot, the worst corner of the enc bench, where one LSB is
 about 27,200 e), so a single code is enough. A tester that wants a
 fractional pedestal averages 8 codes.
 
@@ -83,13 +83,13 @@ Trim results
 Corner    First  First guess  Trimmed   Pedestal  Figure
           code   vpre (V)     vpre (V)  code
 ========  =====  ===========  ========  ========  =====================
-typical   80     0.3181       0.3761    33        gain_error_pct -0.18
-fast_hot  87     0.0979       0.1643    32        gain_error_pct 10.94
+typical   69     0.3182       0.3629    32        gain_error_pct +0.06
+fast_hot  78     0.0979       0.1535    32        gain_error_pct 11.06
 ========  =====  ===========  ========  ========  =====================
 
 These come from the channel bench of the README's CI run (commit
-3a5bd35). Vbase was 0.4086 V at typical and 0.3107 V at fast_hot. Without
-the code step the pedestal would sit at the first code, 80 to 87. The
+40f7439). Vbase was 0.4086 V at typical and 0.3107 V at fast_hot. Without
+the code step the pedestal would sit at the first code, 69 to 78. The
 pedestal lands on 32 or 33 because the trim moves the start level by whole
 codes, so the 0 pC sample keeps the place within its code that the first
 sample had. inject's codes at tighter simulator tolerances are in
@@ -158,28 +158,28 @@ real-number model with the parameters of each corner, after the ramp that
 gives its own inl row. The model has no noise in these runs, and takes the
 converter's code-dependent error from a transistor converter at five code
 centres. From the CI run of the README (``bash .ci/run`` on a fresh clone
-of commit 3a5bd35, the linearity bench's command logs):
+of commit 40f7439, the linearity bench's command logs):
 
 ==========  =====  ========  ===========  ==========  ========  ========
 Corner      Trim   Pedestal  Gain         Gain error  DNL min   INL max
             code   code      (codes/V)    (%)         (LSB)     (LSB)
 ==========  =====  ========  ===========  ==========  ========  ========
-typical     48     32        828          +0.092      -0.040    0.413
-slow_cold   44     32        826          -0.149      -0.041    0.236
-slow_hot    42     32        828          +0.092      -0.042    0.197
-fast_hot    50     32        830          +0.334      -0.040    0.507
+typical     37     32        828          +0.092      -0.039    0.231
+slow_cold   31     32        828          +0.092      -0.041    0.246
+slow_hot    27     32        826          -0.149      -0.041    0.245
+fast_hot    40     32        830          +0.334      -0.039    0.411
 ==========  =====  ========  ===========  ==========  ========  ========
 
 The gain hardly moves with the corner because Cinj and CF are MIM
 capacitors of one kind, whose ratio the corners keep, and the CSA's
 open-loop gain leaves a fraction of a code over the range. At fast_hot the
-converter's error table adds about 1.5 codes between 0.5 V and 1.0 V. The
-DNL and INL by code density follows the inl row's ramp of charge (0.18 to
-0.55 LSB), both set by the converter's error table, but not to the digit:
-0.51 against 0.55 LSB at fast_hot and 0.41 against 0.40 at typical. The
+converter's error table adds about 2.5 codes between 0.5 V and 1.0 V. The
+DNL and INL by code density follows the inl row's ramp of charge (0.21 to
+0.48 LSB), both set by the converter's error table, but not to the digit:
+0.41 against 0.48 LSB at fast_hot and 0.23 against 0.22 at typical. The
 density method builds its code edges from hit counts, about 0.1 LSB apart
 at 19 hits a code, where the ramp of charge finds each edge to 1/32 LSB.
 On the transistors the inject bench's error_lsb (half-scale test code
 against the ideal, at the trimmed start level and half an LSB lower) was
--0.62 LSB at every corner in the same run, about -0.15 % of gain at vtest
-0.5 V.
+-0.62 LSB at slow_cold, slow_hot and fast_hot and +0.38 LSB at typical in
+the same run, about -0.15 % and +0.09 % of gain at vtest 0.5 V.

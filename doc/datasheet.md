@@ -20,12 +20,12 @@ temperature moves by more than 5 degrees (see Pedestal trim and drift).
 | Input range | 0 to 4 pC, detector capacitance 40 pF | |
 | Resolution | 10 bits, pedestal at code 32 after the trim | |
 | Nominal gain | 1024 / (CF (vrefp - vrefn)) = 206.9 codes per pC | |
-| Gain error | -0.18 % at typical, -9.4 % to +10.9 % over the corners (MIM spread) | CI |
+| Gain error | +0.06 % at typical, -9.2 % to +11.1 % over the corners (MIM spread) | CI |
 | Conversion rate | one code every 308 ns (32 clk periods of 9.625 ns) | |
 | Latency | code out 256 ns after the charge arrives (tick 11 of the next cycle) | |
-| ENC | 3269 to 4085 e rms over the corners (.noise estimate, weighted as in doc/architecture.rst, Noise budget); above the 4000 e limit at slow_hot and fast_hot | CI |
-| Power | 2.30 mW at typical while converting | CI |
-| Linearity | DNL above -0.26 LSB in 30 mismatch samples, INL within 0.56 LSB (model) | CI |
+| ENC | 3183 to 3931 e rms over the corners (.noise estimate, weighted as in doc/architecture.rst, Noise budget) | CI |
+| Power | 2.35 mW at typical while converting | CI |
+| Linearity | DNL above -0.26 LSB in 30 mismatch samples, INL within 0.49 LSB (model) | CI |
 | Supplies | vdda and vddd 1.2 V (1.08 to 1.32 V), 0 to 85 C | |
 
 ## Pins
@@ -70,13 +70,13 @@ run).
 | Block | Power (mW) |
 |---|---|
 | CSA (vdda and its reset driver) | 1.881 |
-| comparator | 0.269 |
+| comparator | 0.319 |
 | logic (160 kit cells) | 0.105 |
 | DAC drivers | 0.033 |
-| references and level pins | 0.008 |
+| references and level pins | 0.009 |
 | sampling gate | 0.003 |
 | injector | 0.002 |
-| total | 2.302 |
+| total | 2.352 |
 
 ## Timing
 
@@ -136,26 +136,23 @@ at each decision reaches one input alone, and the references' noise reaches
 the other through the plates. The decoupling filters both below the
 comparator's integration window. The comparator's kickback also returns
 through the plates and the references, and moves low codes against middle
-ones. Each strobe draws 0.34 to 0.45 pC from vcm into the comparator's
+ones. Each strobe draws 0.67 to 0.89 pC from vcm into the comparator's
 input pair, which vcm's decoupling supplies.
 
 A test chip that bonds vrefp, vrefn and vcm through a package (0.5 ohm,
-2 nH and 1 pF at the pin) needs no network of its own with this macro. The
-vcm decoupling inside puma_dac supplies each strobe's charge, which the bond
-can't deliver in time, and the bare package moved the ADC codes by +1 to +2
-LSB against the 10 ohm runs at slow_cold and fast_hot, an offset common to
-all codes that the pedestal trim absorbs (`make package` on the netlists of
-3a5bd35, doc/runs_outside_ci.rst). Before the macro carried that
-decoupling, the bare package moved every code by +24 to +64 LSB, and a test
-chip network of 118 pF on vcm and 10 ohm in series with each reference was
-sized for it. With the present macro that network gave +1 to +3 LSB, no
-better than the bare package.
+2 nH and 1 pF at the pin) needs a network of its own beside the macro: 118
+pF on vcm and 10 ohm in series with each reference. With it, the ADC codes
+moved by +4 (slow_cold) and +5 to +6 LSB (fast_hot) against the 10 ohm
+runs, an offset common to all codes that the pedestal trim absorbs. The
+bare package moved them by +1 to +4 LSB at slow_cold, 3 codes of which
+depend on the code (`make package` on the netlists of fce3d2f,
+doc/runs_outside_ci.rst).
 
 ## Specification
 
 Every figure below is judged by `signoff` against the locked limits
 (signoff/puma.limits.toml) and the project's own rows in signoff/puma.toml,
-in the CI run (`bash .ci/run` on a fresh clone of commit 3a5bd35 on 8 cores, see Runs).
+in the CI run (`bash .ci/run` on a fresh clone of commit 40f7439 on 8 cores, see Runs).
 
 | Source | What was simulated |
 |---|---|
@@ -167,60 +164,54 @@ in the CI run (`bash .ci/run` on a fresh clone of commit 3a5bd35 on 8 cores, see
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| enc | at most 4000 e | 3549 | 3269 | 4008 | 4085 | extracted, .noise estimate | missed, pending |
-| enc_stretch | at most 2500 e | 3549 | 3269 | 4008 | 4085 | extracted, .noise estimate | missed (stretch) |
+| enc | at most 4000 e | 3425 | 3183 | 3872 | 3931 | extracted, .noise estimate | met |
+| enc_stretch | at most 2500 e | 3425 | 3183 | 3872 | 3931 | extracted, .noise estimate | missed (stretch) |
 | settle | at most 0.5 LSB | 0.036 | 0.008 | 0.037 | 0.088 | extracted | met |
-| inject | within 3 LSB | -0.62 | -0.62 | -0.62 | -0.62 | extracted | met |
-| inject_mismatch | within 3 LSB, 30 samples | -1.62 (samples 20 and 23), -0.62 in the others | | | | extracted | met |
+| inject | within 3 LSB | +0.38 | -0.62 | -0.62 | -0.62 | extracted | met |
+| inject_mismatch | within 3 LSB, 30 samples | -0.62 (20 samples), +0.38 in the others | | | | extracted | met |
 | dnl | above -0.9 LSB, 30 samples | | -0.250 (sample 9) | | | model | met |
-| inl | within 1.5 LSB | 0.405 | 0.207 | 0.183 | 0.552 | model with the transistor converter's error | met |
-| power | at most 2.5 mW | 2.30 | | | | extracted, logic as kit cells | met |
-| power_stretch | at most 1.2 mW | 2.30 | | | | extracted, logic as kit cells | missed (stretch) |
-| model_agreement | within 2 LSB | 0 | 0 | 0 | +1 | model against extracted | met |
-| channel_typical | within 2 % | -0.18 % | | | | extracted | met |
-| channel | within 15 % | -0.18 % | -9.24 % | -9.36 % | +10.94 % | extracted | met |
+| inl | within 1.5 LSB | 0.215 | 0.213 | 0.230 | 0.483 | model with the transistor converter's error | met |
+| power | at most 2.5 mW | 2.35 | | | | extracted, logic as kit cells | met |
+| power_stretch | at most 1.2 mW | 2.35 | | | | extracted, logic as kit cells | missed (stretch) |
+| model_agreement | within 2 LSB | -1 | -1 | 0 | +2 | model against extracted | met |
+| channel_typical | within 2 % | +0.06 % | | | | extracted | met |
+| channel | within 15 % | +0.06 % | -9.12 % | -9.24 % | +11.06 % | extracted | met |
 | stability | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
 | stability (puma_csa) | at least 60 deg | 67.4 | 71.6 | 68.9 | 63.0 | extracted | met |
-| sample_settle | at most 0.5 LSB | 0.005 | 0.148 | 0.087 | 0.039 | schematic | met |
+| sample_settle | at most 0.5 LSB | 0.005 | 0.150 | 0.089 | 0.039 | schematic | met |
 | logic_bench | 0 failures | 0 | | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | | RTL | met |
 | flow_routing | 0 violations | 0 | | | | flow | met |
 | flow_setup | slack at least 0 ns | 0.016 (slow) | | | | flow | met |
 | flow_hold | slack at least 0 ns | 0.023 (fast) | | | | flow | met |
-| adc_code_errors (own) | 0 | 6 | 6 | 6 | 6 | schematic, the linearity bench's converter run | open |
+| adc_code_errors (own) | 0 | 6 | 5 | 6 | 6 | schematic, the linearity bench's converter run | open |
 | channel_order (own) | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| channel_memory (own) | at most 0.5 LSB | 0.037 | 0.033 | 0.078 | 0.232 | extracted | met |
+| channel_memory (own) | at most 0.5 LSB | 0.039 | 0.034 | 0.081 | 0.265 | extracted | met |
 
 An empty cell is a corner at which the row is not judged. dnl is judged at
 slow_cold alone, power and channel_typical at typical alone, and the logic
 and flow rows once, with no corner. The flow times the routed logic itself
 at the kit's slow (1.08 V, 125 C) and fast Liberty with a 5 % derate.
 
-The model and the transistors agree within 1 code at 2 pC at every corner
-(445 and 445, 407 and 407, 407 and 407, 491 and 490 at typical, slow_cold,
-slow_hot and fast_hot). The agree bench also converts 0 and 4 pC on both. At
-0 pC both give 32 at every corner but slow_hot, where the transistors give
-33, since their trim moves the start level by whole codes and keeps the
-place within its code that the first sample had. At 4 pC the model and the
-transistors gave 859 and 859, 783 and 783, 783 and 783, and 951 and 950.
+The model and the transistors agree within 2 codes at 2 pC at every corner
+(445 and 446, 407 and 408, 407 and 407, 492 and 490 at typical, slow_cold,
+slow_hot and fast_hot), which is the limit at fast_hot. The agree bench also
+converts 0 and 4 pC on both. At 0 pC both give 32 at every corner. At 4 pC
+the model and the transistors gave 860 and 860, 783 and 784, 783 and 783,
+and 952 and 950.
 
 What is unmet or not measured:
 
-- enc is missed at slow_hot (4008 e) and fast_hot (4085 e) against 4000 e,
-  after three recorded attempts, and stands in signoff/pending. The
-  comparator's input pair alone gives about 1900 e at fast_hot, and a
-  quieter pair with larger integration capacitors decides too slowly at
-  slow_cold for the SAR loop (doc/failures.rst, Channel noise with the pins
-  counted). ENC is an estimate from .noise runs at the reset,
-  amplification and comparator operating points, because ngspice has no
-  periodic noise analysis.
-- The stretch rows are missed. ENC is 4085 e at fast_hot against 2500 e, and
-  power is 2.30 mW against 1.2 mW.
-- adc_code_errors is open after four recorded attempts. Every code reads 10
-  (slow_hot) to 21 (fast_hot) LSB high from the comparator's kickback offset
-  in the converter. In the channel the pedestal trim absorbs that offset, and
-  the code-dependent part left rises by 0.5 to 3 LSB from code 32 to code
-  992.
+- ENC is an estimate from .noise runs at the reset, amplification and
+  comparator operating points, because ngspice has no periodic noise
+  analysis. It meets its limit with 69 e to spare at fast_hot.
+- The stretch rows are missed. ENC is 3931 e at fast_hot against 2500 e, and
+  power is 2.35 mW against 1.2 mW.
+- adc_code_errors is open after four recorded attempts. The comparator's
+  kickback in the converter moves every code by -5.5 (slow_hot) to +13
+  (fast_hot) LSB. In the channel the pedestal trim absorbs the constant
+  part, and the code-dependent part left rises by 1.5 to 4.5 LSB from code
+  32 to code 992.
 - The dnl bench leaves the converter's error out (signoff/pending).
 - The benches delay every control of the logic by 0.45 ns from the clk pin,
   while the routed logic puts them out up to 1.0 ns after the pin at the
@@ -232,9 +223,11 @@ What is unmet or not measured:
   run outside CI, on an earlier macro and inject bench.
 - The comparator's offset has no row, because the pedestal trim absorbs it.
   The comparator bench (`signoff sim signoff/puma.toml comparator` on the
-  netlists of 3a5bd35, outside CI) gives +6.1, +4.5, +3.3 and -0.1 mV at
+  netlists of fce3d2f, outside CI) gives -2.7, -3.5, -6.1 and -18.6 mV at
   typical, slow_cold, slow_hot and fast_hot, with the DAC's vcm decoupling
-  on its reference input.
+  on its reference input. Its kickback capacitor is sized in the converter,
+  where the kickback also returns through the plates and references, so
+  the converter's codes read -5.5 to +13 LSB off instead.
 - The merged extracted core writes each group of fingers as one device with
   m, which keeps Magic's capacitances but draws the kit's length offset once
   for the group, so the mismatch samples overstate the input device's
@@ -255,17 +248,17 @@ on the schematic, and its table is in the README (Noise by device).
 | Share | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | charge frozen at reset release | 1932 | 1753 | 2143 | 2307 |
-| amplification, sampled on the DAC | 2355 | 2272 | 2727 | 2617 |
-| of which the DAC top switch | 888 | 1022 | 1123 | 854 |
-| of which the sampling gate | 616 | 521 | 657 | 664 |
+| amplification, sampled on the DAC | 2350 | 2266 | 2721 | 2612 |
+| of which the DAC top switch | 866 | 992 | 1091 | 834 |
+| of which the sampling gate | 618 | 530 | 663 | 665 |
 | reset switch's slow noise | 399 | 443 | 509 | 374 |
-| comparator and DAC switches at the decisions | 1708 (26.0 uV) | 1439 (20.3 uV) | 1871 (26.3 uV) | 2022 (33.6 uV) |
-| vcm, vrefp and vrefn at the decisions | 489 | 427 | 526 | 539 |
-| total | 3549 | 3269 | 4008 | 4085 |
+| comparator and DAC switches at the decisions | 1436 (20.4 uV) | 1237 (16.3 uV) | 1565 (20.7 uV) | 1691 (26.2 uV) |
+| vcm, vrefp and vrefn at the decisions | 504 | 446 | 540 | 554 |
+| total | 3425 | 3183 | 3872 | 3931 |
 
 These are the figures of the CI run. The comparator's share is bought with
-its decision time, 3.4 ns at slow_cold at 0.25 LSB (comparator bench,
-outside CI), which leaves the SAR loop about 0.46 ns before the setup time
+its decision time, 3.42 ns at slow_cold at 0.25 LSB (comparator bench,
+outside CI), which leaves the SAR loop about 0.44 ns before the setup time
 of the next clk edge.
 
 ![ENC by corner and share](enc_corners.png)
@@ -274,13 +267,13 @@ of the next clk edge.
 
 The linearity bench ramps the charge in steps of 1/32 LSB through the model
 and finds the first charge of every code. At typical 0 pC converts to code
-32 after the model's own trim and 4 pC to code 859. INL against the best
-straight line is at most 0.40, 0.21, 0.18 and 0.55 LSB at typical,
+32 after the model's own trim and 4 pC to code 860. INL against the best
+straight line is at most 0.22, 0.21, 0.23 and 0.48 LSB at typical,
 slow_cold, slow_hot and fast_hot (CI run). The model's CSA follows its
 open-loop curve from a dc sweep at each corner, and over 0 to 4 pC the
 output stays inside the range where the folded cascode keeps its gain, so
 the INL comes from the converter's error table: the transistor converter
-reads 15.5 to 18, 11.5 to 12.5, 10 to 11 and 18 to 21 LSB high over the
+reads 4.5 to 8, -1.5 to 0, -5.5 to -4 and 8.5 to 13 LSB high over the
 range at the four corners, highest at the top. Without that table the INL
 was 0.02 to 0.04 LSB (CI run at 5d8426b).
 
@@ -413,12 +406,13 @@ tools/plot_layout.py.
 
 | Run | Command | Commit | Folder |
 |---|---|---|---|
-| CI | `bash .ci/run` on a fresh clone, on 8 cores, 2026-12-23 | 3a5bd35 | build/signoff/puma, build/signoff/puma_csa |
-| inject crossings | `make inject-crossings` (doc/runs_outside_ci.rst) | netlists of 3a5bd35 | build/outside_inject |
+| CI | `bash .ci/run` on a fresh clone, on 8 cores, 2026-12-24 | 40f7439 | build/signoff/puma, build/signoff/puma_csa |
+| inject crossings | `make inject-crossings` (doc/runs_outside_ci.rst) | tree of fce3d2f | build/outside_inject |
 | routed delays | `make routed-delays` (doc/runs_outside_ci.rst) | cda5ac5 | build/outside_routed |
 | gate level | `make gate-level` (doc/runs_outside_ci.rst) | cda5ac5 | build/gate_level |
-| outside CI | `make crossings`, `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_* |
-| package | `make package` (doc/runs_outside_ci.rst) | 95e1820, f7b9a67, and the netlists of 3a5bd35 | build/outside_package |
+| crossings | `make crossings` (doc/runs_outside_ci.rst) | tree of fce3d2f | build/outside_crossings |
+| drift | `make drift` (doc/runs_outside_ci.rst) | spice/ of 5b4cb42 | build/outside_drift |
+| package | `make package` (doc/runs_outside_ci.rst) | 95e1820, f7b9a67, 3a5bd35 and the tree of fce3d2f | build/outside_package |
 
 The plots come from the CI run's folder by
 
