@@ -153,7 +153,7 @@ Comparator
   capacitance and swing, so the pair is made to integrate at a low current
   density. The short inputs have a higher threshold, the wide pair spreads
   the current, and the narrow tail holds it down at the fast corners, where
-  vcm leaves the pair the most overdrive. The input noise is 16 to 26 uV
+  the pair's low threshold leaves it the most overdrive. The input noise is 16 to 26 uV
   over the corners (enc bench). The strobe's capacitor is sized in the
   converter, where the kickback returns through the plates and the
   references, and leaves the codes -5.5 to +13 LSB off over the corners,
@@ -199,7 +199,7 @@ plate of the DAC at the pedestal code, which carries the noise of the DAC's
 switches and of vrefp and vrefn behind 10 ohm each. The floating plate is
 held for that run through a noiseless resistor that gives the 101 ns from
 the sample to the last decision. The shares at the two worst corners, from
-the CI run of the README (commit fce3d2f):
+the CI run of the README (commit 40f7439):
 
 ==============================================  =========  =========
 Share (e rms)                                   slow_hot   fast_hot
